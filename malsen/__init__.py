@@ -1,0 +1,1 @@
+"""Measurements and plots of the MALSEN supply-sense monitor."""

@@ -1,0 +1,100 @@
+"""Datasheet plots from the benches' run folders of signoff sim."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from malsen.waves import read  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+BUILD = Path("build/signoff")
+
+
+def _run(bench, corner):
+    return BUILD / f"malsen.sim.{bench}" / "spec" / bench / corner
+
+
+def linearity(out):
+    fig, axes = plt.subplots(1, 2, figsize=(7, 2.8), sharey=True)
+    for axis, (name, title) in zip(axes, (("r0", "RANGE=0"), ("r1", "RANGE=1"))):
+        for corner in CORNERS:
+            waves = read(_run("lin", corner) / f"lin_{name}.dat")
+            x, y = waves["v-sweep"], waves["v(vout)"]
+            residual = y - np.polyval(np.polyfit(x, y, 1), x)
+            axis.plot(x, residual * 1e3, label=corner)
+        axis.set_title(title)
+        axis.set_xlabel("VSENSE (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT off best-fit line (mV)")
+    axes[1].legend()
+    fig.tight_layout()
+    fig.savefig(out / "linearity.png", dpi=80)
+
+
+def step(out):
+    fig, axis = plt.subplots(figsize=(5, 2.8))
+    for corner in CORNERS:
+        waves = read(_run("step", corner) / "step_r0.dat")
+        t, vout = waves["time"], waves["v(vout)"]
+        inside = (t > 2.9e-6) & (t < 4e-6)
+        final = np.interp(6e-6 - 1e-9, t, vout)
+        axis.plot((t[inside] - 3e-6) * 1e9, (vout[inside] - final) * 1e3, label=corner)
+    axis.axhspan(-1, 1, color="0.85")
+    axis.set_ylim(-10, 3)
+    axis.set_xlabel("time after the VSENSE step (ns)")
+    axis.set_ylabel("VOUT error (mV)")
+    axis.set_title("100 mV VSENSE step, RANGE=0")
+    axis.legend()
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "step.png", dpi=80)
+
+
+def brownout(out):
+    fig, axis = plt.subplots(figsize=(5, 2.8))
+    for corner in CORNERS:
+        waves = read(_run("bod", corner) / "bod_sweep.dat")
+        slow = waves["time"] > 40e-6
+        axis.plot(waves["v(xdut.div)"][slow], waves["v(bod)"][slow], label=corner)
+    axis.set_xlabel("DIV (V)")
+    axis.set_ylabel("BOD (V)")
+    axis.set_title("BOD over a slow DIV ramp down and up")
+    axis.legend()
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "brownout.png", dpi=80)
+
+
+def whole_circuit(out):
+    waves = read(_run("top", "tt") / "top.dat")
+    t = waves["time"] * 1e6
+    fig, axes = plt.subplots(3, 1, figsize=(7, 4.5), sharex=True)
+    for name in ("avdd", "en", "range"):
+        axes[0].plot(t, waves[f"v({name})"], label=name.upper())
+    axes[1].plot(t, waves["v(xdut.div)"], label="DIV")
+    axes[1].plot(t, waves["v(vout)"], label="VOUT", linestyle="--")
+    axes[2].plot(t, waves["v(bod)"], label="BOD")
+    for axis, unit in zip(axes, ("V", "V", "V")):
+        axis.legend(loc="upper right", fontsize=7)
+        axis.set_ylabel(unit)
+        axis.grid(alpha=0.3)
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title("whole circuit at tt")
+    fig.tight_layout()
+    fig.savefig(out / "whole_circuit.png", dpi=80)
+
+
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else Path("doc/plots")
+    out.mkdir(parents=True, exist_ok=True)
+    for plot in (linearity, step, brownout, whole_circuit):
+        plot(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
