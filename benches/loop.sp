@@ -18,13 +18,16 @@ xbias avdd 0 en_a en_b ib_ota ib_comp ready malsen_bias
 vib ib ib_ota 0
 xota avdd 0 div inn out ib en_b malsen_ota
 xcomp avdd 0 vref div comp_out ib_comp malsen_comp
+xflag avdd 0 comp_out ready bod malsen_flag
 cload out 0 2p
+cbod bod 0 100f
 
 * wire loads as in the top level
 cw_div div 0 25f
 cw_vout out 0 20f
 cw_ib ib_ota 0 15f
 cw_comp_out comp_out 0 5f
+cw_ready ready 0 10f
 cw_en_b en_b 0 15f
 
 * middlebrook double injection between out and inn, exact for a bidirectional loop

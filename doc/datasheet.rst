@@ -116,10 +116,10 @@ Characteristics
      - 12.9 to 19.9
      - 15.9 to 21.7
      - above 0
-   * - AVDD current, EN high (uA)
+   * - AVDD current, EN high (uA), ss and ff from ``signoff sim`` of the idd bench
      - 52.3
-     -
-     -
+     - 37.1
+     - 76.9
      - 170 max at tt
    * - output noise, 1 kHz to 1 MHz, worst range (uVrms)
      - 48.7

@@ -9,6 +9,12 @@ Benches and measurements
 Noise of range 1 read as that of range 0
    The noise bench printed the same figure for both ranges. After a second ``noise`` analysis ngspice names its integrated plot ``noise4``, and the deck had selected ``noise2`` by name, so it read the first run again. The deck now reads ``onoise_total`` from the current plot, which is the newest one (tt: 48.7 uVrms in range 0 and 46.5 uVrms in range 1).
 
+Brown-out slope read across the comparator's kick
+   In the first sign-off run 42 of the 90 brown-out samples gave no figure, because the slope of DIV at each trip was taken over 30 ns around the crossing, where the comparator's kickback bends DIV, and its sign came out wrong. The slope is now the line fitted to DIV over the whole ramp, and the deck holds DIV at the slow ramp's midpoint, leaving the rate correction to the measurement. All 90 samples then gave figures (tt: midpoint 0.394 to 0.405 V at 3 sigma, hysteresis 15.0 to 21.7 mV).
+
+A flag pulse during the AVDD ramp went uncounted
+   The start-up check of the whole-circuit bench first looked only from the moment AVDD passed 1.7 V. A copy with both the comparator's keeper and the ready delay removed raised BOD to 1.30 V at AVDD of 1.1 to 1.35 V, and the bench counted nothing. The check now applies from AVDD of 1 V, judging EN and BOD against AVDD itself, and counted that pulse. The product circuit keeps BOD under 10 mV through the ramp at tt.
+
 End of an EN-low window one sample late
    The whole-circuit checks took each EN-low window up to the first sample after EN had risen, so an ideal circuit whose output follows EN at once failed the VOUT check with EN low. The windows now end on their last EN-low sample. The case stays as a test of the checks.
 
