@@ -13,6 +13,7 @@ cload vout 0 2p
 cbod bod 0 100f
 
 .option num_threads=1
+.option method=gear
 .control
 save i(vdd) v(xdut.ready)
 tran 10n 30u 0 20n

@@ -1,6 +1,8 @@
 malsen buffer loop gain and phase margin with 2 pF on VOUT
 .include rtl/malsen_ctrl.spice
 .option num_threads=1
+.param rz_ohm=0
+.csparam rz_ohm={rz_ohm}
 
 vdd avdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -14,7 +16,7 @@ rsense source vsense 1k
 
 xctrl en range en_a en_b sel_half sel_half_b sel_quarter sel_quarter_b avdd 0 malsen_ctrl
 xdiv vsense div sel_half sel_half_b sel_quarter sel_quarter_b avdd 0 malsen_div
-xbias avdd 0 en_a en_b ib_ota ib_comp ready malsen_bias
+xbias avdd 0 en_a en_b vref comp_out ib_ota ib_comp held ready malsen_bias
 vib ib ib_ota 0
 xota avdd 0 div inn out ib en_b malsen_ota
 xcomp avdd 0 vref div comp_out ib_comp malsen_comp
@@ -35,6 +37,15 @@ vprobe inn out dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 
 .control
+* only the design sweep sets rz_ohm. The sign-off runs keep the cell's own Rz,
+* because an extracted buffer has no rz_length to alter.
+if rz_ohm > 0
+  let rz_length = (rz_ohm - 380)/324.8
+  alterparam malsen_ota rz_length = $&rz_length
+  reset
+  echo "rz_length_um = $&rz_length"
+end
+
 let pm_worst = 1000
 let gain_low = 0
 let failed = 0

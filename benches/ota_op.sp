@@ -5,12 +5,15 @@ malsen buffer operating point over the output range
 vdd avdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 0
+vref_src vref_src 0 0.4
+rref vref_src vref 1k
 vsense_src source 0 0.5
 rsense source vsense 1k
 xctrl en range en_a en_b sel_half sel_half_b sel_quarter sel_quarter_b avdd 0 malsen_ctrl
 xdiv vsense div sel_half sel_half_b sel_quarter sel_quarter_b avdd 0 malsen_div
-xbias avdd 0 en_a en_b ib_ota ib_comp ready malsen_bias
+xbias avdd 0 en_a en_b vref comp_out ib_ota ib_comp held ready malsen_bias
 xota avdd 0 div out out ib_ota en_b malsen_ota
+xcomp avdd 0 vref div comp_out ib_comp malsen_comp
 cload out 0 2p
 
 .control

@@ -1,12 +1,13 @@
-malsen wake from a slow AVDD ramp and from EN rising
+malsen wake from AVDD ramps of 100 us and 10 ms with EN tied to AVDD, and from EN rising
 .include cells/malsen.spice
+.param tramp=100u rail=1.0 wake_rail=0.7 en_off={tramp+50u}
 
-vdd avdd 0 pwl(0 0 100u {vdd})
-ven en 0 pwl(0 0 100u {vdd} 150u {vdd} 150.002u 0 180u 0 180.002u {vdd})
+vdd avdd 0 pwl(0 0 {tramp} {vdd})
+ven en 0 pwl(0 0 {tramp} {vdd} {en_off} {vdd} {en_off+2n} 0 {en_off+30u} 0 {en_off+30.002u} {vdd})
 vrange range 0 0
 vref_src vref_src 0 0.4
 rref vref_src vref 1k
-vsense_src source 0 pwl(0 1.0 155u 1.0 160u 0.7)
+vsense_src source 0 pwl(0 {rail} {en_off+5u} {rail} {en_off+10u} {wake_rail})
 rsense source vsense 1k
 xdut avdd 0 vsense vref en range vout bod malsen
 cload vout 0 2p
@@ -17,7 +18,30 @@ cbod bod 0 100f
 set wr_vecnames
 set wr_singlescale
 save v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) i(vdd)
+
+* fast ramp on a healthy rail, then an EN wake on a failing one
 tran 10n 230u 0 50n
-wrdata startup.dat v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) i(vdd)
+wrdata startup_fast_healthy.dat v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) i(vdd)
+
+* fast ramp on a failing rail, then an EN wake on a healthy one
+alterparam rail=0.7
+alterparam wake_rail=1.0
+reset
+tran 10n 230u 0 50n
+wrdata startup_fast_failing.dat v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) i(vdd)
+
+* slow ramps with EN held high. A 1 us step keeps the 10 ms ramp near 10 s of
+* run time, and ngspice still cuts the step at the ramp's corners.
+alterparam tramp=10m
+alterparam en_off=1
+alterparam rail=1.0
+reset
+tran 100n 10.05m 0 1u
+wrdata startup_slow_healthy.dat v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) i(vdd)
+
+alterparam rail=0.7
+reset
+tran 100n 10.05m 0 1u
+wrdata startup_slow_failing.dat v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) i(vdd)
 .endc
 .end

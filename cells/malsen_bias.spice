@@ -1,54 +1,104 @@
-.subckt malsen_bias avdd avss en en_b ib_ota ib_comp ready
+.subckt malsen_bias avdd avss en en_b vref comp ib_ota ib_comp held ready
 
 * beta multiplier, k = 4
-* every nmos on n1 is built from the same w = 1 l = 8 unit, so the sink ratios hold
-xm1a n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long l, strong inversion at 1 ua
-xm1b n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xm1c n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xm1d n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xm2a p n1 ns avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four units each, k = 4
-xm2b p n1 ns avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ k = 4
-xm2c p n1 ns avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ k = 4
-xm2d p n1 ns avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ k = 4
-xr1a ns r1 avss sky130_fd_pr__res_high_po w=0.69 l=33  $ 4 ua at tt with both segments
+* the diode and every output sink repeat one w = 1 l = 8 device, so the sink ratios hold
+xm1a n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long l for sink matching
+xm1b n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1c n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1d n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2a p n1 ns avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ k = 4
+xm2b p n1 ns avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c p n1 ns avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2d p n1 ns avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1a ns r1 avss sky130_fd_pr__res_high_po w=0.69 l=33  $ 4 uA at tt with both segments
 xr1b r1 avss avss sky130_fd_pr__res_high_po w=0.69 l=33
-xm3 n1 p avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vsd margin 0.66 v at 1.8x
-xm4 p p avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, leaves m2 0.28 v of vds at ss
+xm3 n1 p avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vsd 1.05 V against a vdsat of 0.30 V at ff
+xm4 p p avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, leaves m2 0.28 V of vds at ss
 
 * power-down
-xmoffp p en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
-xmoffn n1 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
+xmoffp p en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffn n1 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up leg
 * the pull-up is gated by en, so the leg draws nothing and never fights the
 * power-down switches while en is low
-xmsup kick en_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, 0.4 to 0.7 ua
+xmsup kick en_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, 0.36 to 0.81 uA over the corners
 xmsdet kick n1 avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ overrides the pull-up well below the n1 of any corner
-xmsoff kick en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
+xmsoff kick en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the kick pulls p toward avss, not toward n1, because p sits below n1 in
-* operation and a p-to-n1 kick held both in subthreshold at ss and -40 c
-xmsinj p kick avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, limits the start-up surge into the ready source
+* operation and a p-to-n1 kick held both in subthreshold at ss and -40 C
+xmsinj p kick avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, limits the start-up surge
 
 * output sinks
-xmotaa ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ five units, 5 ua
-xmotab ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xmotac ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xmotad ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xmotae ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xmcompa ib_comp n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two units, 2 ua
-xmcompb ib_comp n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+xmotaa ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ five devices, 5 uA
+xmotab ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmotac ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmotad ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmotae ib_ota n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcompa ib_comp n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two devices, 2 uA
+xmcompb ib_comp n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready detector
-* the source (0.5 ua) beats the sink (0.25 ua) two to one and charges the mim
-* cap, so ready rises about three times later than the comparator output
-* settles, at every corner, and both delays scale with the same bias current
+* headroom replica
+* an input device at vref on a tail from p, loaded by a resistor. room rises
+* only where the tail keeps its current with the pair's headroom and the bias
+* runs near its nominal current, which a ratio of sinks from n1 would not tell
+* because every current here shrinks together at low avdd. In a dc sweep ready's
+* set condition asserts at 1.02 to 1.38 V of avdd over the corners, and the
+* comparator decides right from 0.86 V or less.
+xmhtail htail p avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 uA, twice the density of a comparator tail device
+xmhin room vref htail avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ a quarter of the comparator input device's width, so it needs more headroom
+xrha room rh1 avss sky130_fd_pr__res_high_po w=0.69 l=100  $ six segments, room at 0.89 to 1.50 V over the corners
+xrhb rh1 rh2 avss sky130_fd_pr__res_high_po w=0.69 l=100
+xrhc rh2 rh3 avss sky130_fd_pr__res_high_po w=0.69 l=100
+xrhd rh3 rh4 avss sky130_fd_pr__res_high_po w=0.69 l=100
+xrhe rh4 rh5 avss sky130_fd_pr__res_high_po w=0.69 l=100
+xrhf rh5 avss avss sky130_fd_pr__res_high_po w=0.69 l=100
+xmhoff room en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmroomp room_b room avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmroomn room_b room avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong pull-down, so room trips near the nmos threshold
+
+* delay
+* the source (0.58 to 1.0 uA over the corners) beats the sink (0.18 to 0.35 uA)
+* about three to one and charges the mim cap only while room is high. room_b
+* empties it at once otherwise, so the delay starts again each time headroom
+* returns. track rises 1.5 to 2.6 us after en.
 xmrsrc rdy p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ an eighth of m4
-xmrsnka rdy n1 rsnk avss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stacked pair, a quarter unit
-xmrsnkb rsnk n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l = 16 is the longest bin
-xmrclr rdy en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
-xcrdy rdy avss sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ about 1.15 pf, sets the delay
-xmi1p rdyb rdy avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l = 0.5 for low leakage at 125 c
-xmi1n rdyb rdy avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low leakage
-xmi2p ready rdyb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives one gate input
-xmi2n ready rdyb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low leakage
+xmrsnka rdy n1 rsnk avss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stacked pair, a quarter of a sink device
+xmrsnkb rsnk n1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrclr rdy room_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrdy rdy avss sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ about 1.15 pF
+xmi1p rdyb rdy avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi1n rdyb rdy avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2p track rdyb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2n track rdyb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi3p trackb track avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi3n trackb track avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ready latch, set by track and cleared by en low
+* the pair is skewed so that it comes up with ready low on any avdd ramp: the
+* ready side pulls down hard and up weakly, the other side the reverse
+xmset1 ready_b track set avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short, overrides the weak keeper pull-up
+xmset2 set en avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclr ready_b en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp ready_b ready avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkn ready_b ready avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, cleared by xmclr
+xmrp ready ready_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, drives one gate input
+xmrn ready ready_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decision latch
+* open while track is high, so comp passes through, and held while headroom is
+* lost, so bod keeps its last state through an avdd sag. The clocked devices sit
+* at the rails and the data devices at held_b, because the other order shared
+* a floating inner node onto held_b as the latch closed and flipped it at ff and
+* -40 C in a sag to 1.3 V.
+xmlp1 lp trackb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp2 held_b comp lp avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln2 held_b comp ln avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln1 ln track avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmheldp held held_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmheldn held held_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfp1 fp track avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfp2 held_b held fp avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfn2 held_b held fn avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfn1 fn trackb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

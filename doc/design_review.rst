@@ -90,10 +90,90 @@ The plan was reviewed before any design work, from the requirements and the plan
    * - R16
      - With VSENSE = 1.0 V in range 0, EN rises. ready rises as the mirror starts, while the comparator tail is still charging and its second stage still pulls its output high, so BOD pulses on a healthy rail. The top bench then only looked for a rise before ready, when the AND gate makes one impossible.
      - serious
-     - A keeper holds the comparator output low with no bias, and ready is delayed by a current race into a MIM capacitor, so it rises at least 2.7 times later than the comparator output settles at every corner. The top bench counts any BOD high after an EN rise or an AVDD ramp while the selected tap has stayed above 0.45 V.
-     - top bench, whose check also covers the AVDD ramp once AVDD is above 1 V, and tests of those checks. In one run at tt of a copy with both the keeper and the ready delay removed, BOD rose to 1.30 V during the AVDD ramp and the top bench counted it. With either one removed, BOD stayed under 10 mV.
+     - A keeper holds the comparator output low with no bias, and ready waits for a delay, a current race into a MIM capacitor, that outlasts the comparator's own settling (since R18 also for its headroom). The top bench counts any BOD high after an EN rise or an AVDD ramp while the selected tap has stayed above 0.45 V.
+     - top bench, whose check also covers the AVDD ramp once AVDD is above 1 V, and tests of those checks.
    * - R17
      - A comparator with no hysteresis reads a positive hysteresis on any finite ramp, because the flag delay shifts the rising trip up and the falling trip down, so the row could never fail.
      - serious
      - Both trips are read on a fast and a slow ramp and corrected to zero slope. DIV is then held at the midpoint, approached from each side, and the hysteresis is reported negative unless BOD keeps its two states.
-     - bod bench, the planted fault weak_cross_coupled_load (in one run at tt it reads -0.16 mV where the slow ramp alone shows +0.8 mV), and tests of the trip measurement on a comparator with no hysteresis
+     - bod bench, the planted fault weak_cross_coupled_load, caught in every sign-off run, and tests of the trip measurement on a comparator with no hysteresis
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was reviewed by simulation and by reading its netlists and waveforms, and the changes to ready and DIV were read once more. The cases below carry the labels on from the table above. Figures in the failing-case column are those of the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - ready was a delay alone. With EN tied to AVDD it rose at AVDD of 0.67 V on a 10 ms ramp at ss, 125 C and 1.7 V, where the comparator has no headroom, so a slow ramp gives a false BOD on a healthy rail or misses a failing one.
+     - serious
+     - ready is a latch, set once the delay has run with headroom present and cleared only by EN low. The headroom check is a replica of the comparator's tail and input device at VREF, at twice the tail's current density and a quarter of the input width, loaded by a res_high_po string, so it also needs the bias near its nominal current. It asserts at AVDD of 1.02 to 1.38 V over the corners and crossings, where the comparator decides right from 0.86 V or less.
+     - startup bench with 100 us and 10 ms ramps on a healthy and a failing rail, and ``make avdd-sweep`` (doc/avdd_sweep.txt), which prints the AVDD margin between ready's set condition and the comparator's first right decision at every corner and crossing
+   * - R19
+     - Both range gates were open with EN low, so DIV floated to 0.10 to 1.05 V on the input gates during the AVDD ramp and EN-low windows.
+     - serious
+     - The gate that RANGE selects stays closed with EN low. EN resets the enables and the bias only.
+     - top bench, which checks DIV against its tap with EN low
+   * - R20
+     - VOUT ran 48 to 151 mV past its settled value after EN rose, partly because DIV started from its floating value.
+     - moderate
+     - R19, and the top bench prints the enable overshoot as a figure with no row.
+     - top bench (top.enable_overshoot_mv) and startup bench
+   * - R21
+     - The buffer's mirror diode ran at 4.6 times the current density of the second stage, so d1 sat 22 to 45 mV above n1 and the offset moved by 0.47 mV over the range at ff and 1.7 V.
+     - moderate
+     - The mirror is 12/3 in two fingers. The exact density match left d1 25 mV below n1, from the threshold difference between l = 3 um and the second stage's l = 1 um, so W/L 4 holds d1 within 16 mV of n1 at every corner.
+     - ``make ota-op`` (doc/ota_op.txt), match and lin benches at ff, ``make crossings``
+   * - R22
+     - The comparator keeper's gate was at AVSS, so its current was set by process (0.36 to 0.81 uA) against the 0.3 uA of its comment.
+     - moderate
+     - The keeper is three w = 0.42 um, l = 20 um PMOS in series, which carry 0.12 to 0.27 uA over the corners against a stage current of 2.9 to 5.9 uA.
+     - bod bench at tt, ss and ff. The keeper currents are from operating points that are not kept.
+   * - R23
+     - The comparator input device is in triode at DIV 0.25 V at ff, while the trip keeps 95 to 125 mV of margin.
+     - minor
+     - None needed for the trip. Recorded.
+     - bod bench at ff
+   * - R24
+     - With trapezoidal integration i(vdd) of the top bench swung by 9.4 uA from sample to sample with EN low.
+     - moderate
+     - The benches that judge current use gear integration.
+     - idd and top benches
+   * - R25
+     - Comments and review figures differed from the circuit (gm6, power-down lengths, keeper and start-up currents, the longest model bin, pd and ps).
+     - minor
+     - Each comment and table row says what was built. Junction areas follow the kit's formula. Figures that no committed run made were dropped from the documents.
+     - reading of cells/ and doc/
+   * - R26
+     - The step bench stepped at mid-range only, while the second stage is weakest at the bottom of the range and the pair's headroom least at the top.
+     - moderate
+     - Steps up and down at both ends of both ranges, worst printed as step.settle_ns.
+     - step bench at tt, ss and ff
+   * - R27
+     - An AVDD sag to 1.3 V for 50 us at ss and -40 C on a failing rail: a plain AND of delay and headroom forces BOD low through the sag, and ready returns on recovery with no delay.
+     - serious
+     - ready is a latch cleared only by EN low, and BOD holds its last state while headroom is lost, following the comparator again only after the delay has run once more.
+     - top bench, which sags AVDD on a healthy and on a failing rail and counts any change of BOD through the sag
+   * - R28
+     - The slow-ramp cases had no figure that could fail, because the wake time counts from AVDD crossing 1.7 V.
+     - serious
+     - A wrong BOD after AVDD passes 1 V makes that event's wake time count from the 1 V crossing.
+     - startup bench, and tests of its measurement with a false BOD on a slow ramp
+   * - R29
+     - With the range selects following RANGE whatever EN is, a reset test that leaves RANGE unknown sees unknown outputs.
+     - minor
+     - The reset test drives RANGE to 0 and to 1 with EN low.
+     - reset test, not built yet
+   * - R30
+     - With VREF still at 0.1 V when EN rises, the replica needs 0.3 V less AVDD and reads headroom, and the comparator then holds BOD low on a failing rail.
+     - minor
+     - VREF must be valid before EN rises, as the datasheet states. Not gated.
+     - recorded only

@@ -49,24 +49,25 @@ def track(net, y, x_end):
     trunk_span[net] = (min(low, y), max(high, y))
 
 
+def at_least(low, high, length):
+    # a span grown about its middle to a minimum length
+    if high - low >= length:
+        return low, high
+    middle = (low + high) / 2
+    return middle - length / 2, middle + length / 2
+
+
 def contact_column(x0, y0, y1):
     # licons, li and mcons up a 0.29 wide diff column, returning the met1 span they need
     licons = centred(y0, y1, CONTACT, 0.34, 0.06)
     for y in licons:
         box("licon", x0 + 0.06, y, x0 + 0.23, y + CONTACT)
-    li_low, li_high = licons[0] - 0.08, licons[-1] + CONTACT + 0.08
-    if li_high - li_low < 0.35:
-        middle = (li_low + li_high) / 2
-        li_low, li_high = middle - 0.175, middle + 0.175
+    li_low, li_high = at_least(licons[0] - 0.08, licons[-1] + CONTACT + 0.08, 0.35)
     box("li", x0 + 0.06, li_low, x0 + 0.23, li_high)
     mcons = centred(li_low, li_high, CONTACT, 0.36, 0.0)
     for y in mcons:
         box("mcon", x0 + 0.06, y, x0 + 0.23, y + CONTACT)
-    low, high = mcons[0] - 0.06, mcons[-1] + CONTACT + 0.06
-    if high - low < 0.35:
-        middle = (low + high) / 2
-        low, high = middle - 0.175, middle + 0.175
-    return low, high
+    return at_least(mcons[0] - 0.06, mcons[-1] + CONTACT + 0.06, 0.35)
 
 
 def contact_strip(x0, y0, x1, y1):

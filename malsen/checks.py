@@ -14,6 +14,16 @@ TRIP_V = 0.4
 OFF_VOUT_MV = 20.0
 OFF_IDD_UA = 1.0
 OFF_WINDOW_US = 2.0
+SAG_DROP_V = 0.05
+SAG_LEAD_US = 1.0
+SAG_RECOVERY_US = 20.0
+# With en low the tap is off only by the string's matching, which the ratio row
+# holds to 0.5 %, and by leakage into a tap of 50 kOhm or less, which 2 mV covers
+# up to 40 nA. A floating node drifts by tens of millivolts.
+TAP_HOLD_PCT = 0.5
+TAP_HOLD_MV = 2.0
+OFF_TAP_DELAY_US = 1.0
+ENABLE_SETTLE_US = 10.0
 
 
 def supply_valid(vdd):
@@ -124,7 +134,81 @@ def top_errors(w, vdd):
             errors.append(f"VOUT above {OFF_VOUT_MV:g} mV with EN low, before {stop * 1e6:.2f} us")
         if np.any(bod_high[inside]):
             errors.append(f"BOD high with EN low, before {stop * 1e6:.2f} us")
+        held = window(t, start + OFF_TAP_DELAY_US * 1e-6, stop)
+        drift = np.abs(w["div"][held] - tap[held]) - (TAP_HOLD_PCT / 100 * tap[held] + TAP_HOLD_MV * 1e-3)
+        if np.any(drift > 0):
+            worst = float(np.max(np.abs(w["div"][held] - tap[held])))
+            errors.append(f"DIV {worst * 1e3:.1f} mV off its tap with EN low, before {stop * 1e6:.2f} us")
+
+    # bod keeps its state through each avdd sag, from just before it starts
+    # until the delay after recovery has run
+    up = np.nonzero(powered)[0]
+    if len(up):
+        after_power = t >= t[up[0]]
+        sagging = after_power & (w["avdd"] < vdd - SAG_DROP_V)
+        flag_state = w["bod"] > w["avdd"] / 2
+        for start, stop in _intervals(t, sagging):
+            begin = start - SAG_LEAD_US * 1e-6
+            end = stop + SAG_RECOVERY_US * 1e-6
+            if end > t[-1]:
+                errors.append(f"record ends before the AVDD sag at {start * 1e6:.2f} us has recovered")
+                continue
+            inside = window(t, begin, end)
+            if np.any(w["en"][inside] < w["avdd"][inside] / 2):
+                continue
+            states = flag_state[inside]
+            if np.any(states != states[0]):
+                errors.append(f"BOD changed through the AVDD sag at {start * 1e6:.2f} us")
     return errors
+
+
+def enable_overshoot(w, vdd):
+    """Largest excursion of VOUT past its settled value after an EN rise, volts."""
+    t = w["t"]
+    powered = w["avdd"] > supply_valid(vdd)
+    rises = crossings(t, w["en"], vdd / 2, 1)
+    if not rises:
+        raise MeasurementError("no EN rise in the record")
+    worst = None
+    for rise in rises:
+        later = np.nonzero(powered & (t >= rise))[0]
+        if len(later) == 0:
+            raise MeasurementError(f"AVDD never valid after the EN rise at {rise:g}")
+        settle = float(t[later[0]]) + ENABLE_SETTLE_US * 1e-6
+        if settle > t[-1]:
+            raise MeasurementError(f"record ends before VOUT settles after the EN rise at {rise:g}")
+        settled = float(np.mean(w["vout"][window(t, settle - 1e-6, settle)]))
+        peak = float(np.max(w["vout"][window(t, rise, settle)]))
+        excursion = max(peak - settled, 0.0)
+        worst = excursion if worst is None else max(worst, excursion)
+    return worst
+
+
+def flag_wrong_after_receiver(t, avdd, bod, stop, bod_high_expected):
+    """Whether BOD, read against AVDD, goes wrong after AVDD passes 1 V: high at all
+    on a healthy rail, or falling again once risen on a failing one."""
+    armed = crossings(t, avdd, RECEIVER_AVDD_V, 1)
+    if not armed:
+        raise MeasurementError(f"AVDD never reaches {RECEIVER_AVDD_V:g} V")
+    inside = window(t, armed[0], stop)
+    high = bod[inside] > avdd[inside] / 2
+    if not bod_high_expected:
+        return bool(np.any(high))
+    risen = np.nonzero(high)[0]
+    return len(risen) > 0 and not bool(np.all(high[risen[0]:]))
+
+
+def ramp_wake_time(t, avdd, vout, bod, vdd, stop, bod_high_expected, tolerance=1e-3):
+    """Wake time from an AVDD ramp, timed from AVDD becoming valid, or from its 1 V
+    crossing where BOD goes wrong after that crossing."""
+    valid = crossings(t, avdd, supply_valid(vdd), 1)
+    armed = crossings(t, avdd, RECEIVER_AVDD_V, 1)
+    if not valid or not armed:
+        raise MeasurementError("AVDD ramp does not reach a valid supply")
+    wake = wake_time(t, vout, bod, vdd, valid[0], stop, bod_high_expected, tolerance)
+    if flag_wrong_after_receiver(t, avdd, bod, stop, bod_high_expected):
+        wake += valid[0] - armed[0]
+    return wake
 
 
 def wake_time(t, vout, bod, vdd, reference, stop, bod_high_expected, tolerance=1e-3):

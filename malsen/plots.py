@@ -37,18 +37,20 @@ def linearity(out):
 
 def step(out):
     fig, axis = plt.subplots(figsize=(5, 2.8))
-    for corner in CORNERS:
-        waves = read(_run("step", corner) / "step_r0.dat")
-        t, vout = waves["time"], waves["v(vout)"]
-        inside = (t > 2.9e-6) & (t < 4e-6)
-        final = np.interp(6e-6 - 1e-9, t, vout)
-        axis.plot((t[inside] - 3e-6) * 1e9, (vout[inside] - final) * 1e3, label=corner)
+    for name, label, style in (("r0_low", "0.5 to 0.6 V", "-"), ("r0_high", "1.1 to 1.2 V", "--")):
+        for color, corner in zip(("C0", "C1", "C2"), CORNERS):
+            waves = read(_run("step", corner) / f"step_{name}.dat")
+            t, vout = waves["time"], waves["v(vout)"]
+            inside = (t > 0.2e-6) & (t < 1.0e-6)
+            final = np.interp(1.8e-6, t, vout)
+            axis.plot((t[inside] - 0.3e-6) * 1e9, (vout[inside] - final) * 1e3, style, color=color,
+                      label=f"{corner}, {label}")
     axis.axhspan(-1, 1, color="0.85")
     axis.set_ylim(-10, 3)
     axis.set_xlabel("time after the VSENSE step (ns)")
     axis.set_ylabel("VOUT error (mV)")
-    axis.set_title("100 mV VSENSE step, RANGE=0")
-    axis.legend()
+    axis.set_title("100 mV VSENSE steps up, RANGE=0")
+    axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "step.png", dpi=80)

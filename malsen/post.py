@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from malsen import checks, measure
-from malsen.waves import MeasurementError, column, crossings, read, window
+from malsen.waves import MeasurementError, column, crossings, interpolate, read, window
 
 TOLERANCE_V = 1e-3
 
@@ -71,17 +71,40 @@ def match(folder):
     return figures
 
 
+STEP_RECORDS = ("r0_low", "r0_high", "r1_low", "r1_high")
+STEP_V = 0.1
+
+
+def _check_level_settled(t, v, start, stop, name):
+    """Fail where VOUT still moves over the last fifth of a level.
+
+    The settling band is centred on the value at the level's end, so a slow tail
+    or a ringing loop would otherwise read as settled.
+    """
+    tail = window(t, stop - 0.2 * (stop - start), stop)
+    moved = float(np.ptp(v[tail]))
+    if moved > 0.1 * TOLERANCE_V:
+        raise MeasurementError(f"{name}: VOUT moves by {moved * 1e3:.3g} mV at the end of the level before {stop:g},"
+                               " so it has not settled")
+
+
 def step(folder):
     times = {}
-    for name in ("r0", "r1"):
+    for name in STEP_RECORDS:
         waves = read(folder / f"step_{name}.dat")
         t = column(waves, "time")
-        runs = _moving_runs(t, column(waves, "v(source)"))
-        if len(runs) < 2:
-            raise MeasurementError(f"step_{name}: {len(runs)} source steps, expected an up and a down step")
-        for index, (start, _, sign, stop) in enumerate(_until_next(runs, t)):
-            label = f"{name}_{'up' if sign > 0 else 'down'}{index}"
-            times[label] = measure.settling_time(t, column(waves, "v(vout)"), start, stop, TOLERANCE_V)
+        source = column(waves, "v(source)")
+        vout = column(waves, "v(vout)")
+        runs = _moving_runs(t, source)
+        if [sign for _, _, sign in runs] != [1, -1]:
+            raise MeasurementError(f"step_{name}: {len(runs)} source edges, expected one up and then one down")
+        for start, end, sign, stop in _until_next(runs, t):
+            height = abs(interpolate(t, source, end) - interpolate(t, source, start))
+            if abs(height - STEP_V) > 0.01 * STEP_V:
+                raise MeasurementError(f"step_{name}: a {height * 1e3:.1f} mV step, expected {STEP_V * 1e3:.0f} mV")
+            _check_level_settled(t, vout, start, stop, f"step_{name}")
+            label = f"{name}_{'up' if sign > 0 else 'down'}"
+            times[label] = measure.settling_time(t, vout, start, stop, TOLERANCE_V)
     label, worst = measure.worst(times, "max")
     print(f"worst step: {label}", file=sys.stderr)
     return {"settle_ns": worst * 1e9}
@@ -135,34 +158,50 @@ def _top_waves(folder, name):
 
 
 def top(folder):
-    errors = checks.top_errors(_top_waves(folder, "top.dat"), _vdd())
+    vdd = _vdd()
+    w = _top_waves(folder, "top.dat")
+    errors = checks.top_errors(w, vdd)
     for line in errors:
         print(f"failed check: {line}", file=sys.stderr)
-    return {"errors": len(errors)}
+    return {"errors": len(errors), "enable_overshoot_mv": checks.enable_overshoot(w, vdd) * 1e3}
+
+
+STARTUP_RUNS = ("fast_healthy", "fast_failing", "slow_healthy", "slow_failing")
+
+
+def _bod_expected(w, vdd, at):
+    i = int(np.searchsorted(w["t"], at)) - 1
+    tap = w["vsense"][i] * (0.25 if w["range"][i] > vdd / 2 else 0.5)
+    return tap < checks.TRIP_V
 
 
 def startup(folder):
     vdd = _vdd()
-    w = _top_waves(folder, "startup.dat")
-    t = w["t"]
     events = {}
-    powered = crossings(t, w["avdd"], checks.supply_valid(vdd), 1)
-    enables = crossings(t, w["en"], vdd / 2, 1)
-    starts = []
-    if len(powered) != 1:
-        raise MeasurementError(f"{len(powered)} AVDD ramps, expected one")
-    starts.append(("avdd", powered[0]))
-    starts += [("en", time) for time in enables if time > powered[0]]
-    disables = crossings(t, w["en"], vdd / 2, -1)
-    if len(starts) < 2:
-        raise MeasurementError("startup record has no EN rise after the AVDD ramp")
-    for label, start in starts:
-        later = [time for time in disables if time > start]
-        stop = later[0] - 1e-6 if later else float(t[-1])
-        i = int(np.searchsorted(t, stop)) - 1
-        tap = w["vsense"][i] * (0.25 if w["range"][i] > vdd / 2 else 0.5)
-        events[f"{label}_{start * 1e6:.1f}us"] = checks.wake_time(
-            t, w["vout"], w["bod"], vdd, start, stop, bod_high_expected=tap < checks.TRIP_V)
+    for run in STARTUP_RUNS:
+        w = _top_waves(folder, f"startup_{run}.dat")
+        t = w["t"]
+        powered = crossings(t, w["avdd"], checks.supply_valid(vdd), 1)
+        if len(powered) != 1:
+            raise MeasurementError(f"startup_{run}: {len(powered)} AVDD ramps, expected one")
+        disables = crossings(t, w["en"], vdd / 2, -1)
+        enables = [time for time in crossings(t, w["en"], vdd / 2, 1) if time > powered[0]]
+        if run.startswith("fast") and len(enables) != 1:
+            raise MeasurementError(f"startup_{run}: {len(enables)} EN rises after the ramp, expected one")
+
+        def stop_after(start):
+            later = [time for time in disables if time > start]
+            return later[0] - 1e-6 if later else float(t[-1])
+
+        stop = stop_after(powered[0])
+        events[f"{run}_avdd"] = checks.ramp_wake_time(
+            t, w["avdd"], w["vout"], w["bod"], vdd, stop, _bod_expected(w, vdd, stop))
+        for start in enables:
+            stop = stop_after(start)
+            events[f"{run}_en_{start * 1e6:.1f}us"] = checks.wake_time(
+                t, w["vout"], w["bod"], vdd, start, stop, bod_high_expected=_bod_expected(w, vdd, stop))
+    for label, value in events.items():
+        print(f"wake {label}: {value * 1e6:.3f} us", file=sys.stderr)
     label, worst = measure.worst(events, "max")
     print(f"worst wake: {label}", file=sys.stderr)
     return {"wake_us": worst * 1e6}

@@ -9,13 +9,14 @@ module malsen_ctrl (
     output logic sel_quarter_b
 );
 
-    // en low is the reset and opens both range gates whatever range is
+    // en low resets the enables and the bias only. The gate that range
+    // selects stays closed, so the divided node holds its tap with en low.
     assign en_a = en;
     assign en_b = ~en;
 
-    assign sel_half = en & ~range;
-    assign sel_half_b = ~sel_half;
-    assign sel_quarter = en & range;
-    assign sel_quarter_b = ~sel_quarter;
+    assign sel_half = ~range;
+    assign sel_half_b = range;
+    assign sel_quarter = range;
+    assign sel_quarter_b = ~range;
 
 endmodule

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +7,7 @@ from malsen import post
 from malsen.waves import MeasurementError
 
 VDD = 1.8
+CASES = Path(__file__).parent / "cases"
 RATIO = 100 / 201
 
 
@@ -110,20 +113,119 @@ def test_match_ratio_and_offset(run_folder):
     assert figures["offset_mv"] == pytest.approx(2.2)
 
 
-def test_step_takes_the_slowest_step(run_folder):
+STEP_LOWS = {"r0_low": 0.5, "r0_high": 1.1, "r1_low": 1.0, "r1_high": 1.9}
+
+
+def _step_files(folder, slow=None, tau_slow=0.0, levels=None):
+    """Step records with 30 ns settling everywhere except the one named in slow."""
     us = 1e-6
-    t = np.arange(0, 9 * us, 1e-9)
-    for name, tau_up, tau_down in (("r0", 40e-9, 60e-9), ("r1", 50e-9, 30e-9)):
-        source = np.interp(t, [0, 3 * us, 3.01 * us, 6 * us, 6.01 * us, 9 * us], [0.75, 0.75, 0.85, 0.85, 0.75, 0.75])
-        up = np.where(t > 3 * us, 1 - np.exp(-(t - 3 * us) / tau_up), 0)
-        down = np.where(t > 6 * us, 1 - np.exp(-(t - 6 * us) / tau_down), 0)
-        vout = 0.375 + 0.05 * up - 0.05 * down
-        _write(run_folder / f"step_{name}.dat", {"time": t, "v(source)": source, "v(vout)": vout})
+    t = np.arange(0, 3.3 * us, 1e-9)
+    for name, low in STEP_LOWS.items():
+        taus = {"up": 30e-9, "down": 30e-9}
+        if slow and slow[0] == name:
+            taus[slow[1]] = tau_slow
+        high = low + 0.1
+        ratio = 0.5 if name.startswith("r0") else 0.25
+        edges = levels or [low, low, high, high, low, low]
+        source = np.interp(t, [0, 0.3 * us, 0.31 * us, 1.8 * us, 1.81 * us, 3.3 * us], edges)
+        up = np.where(t > 0.3 * us, 1 - np.exp(-(t - 0.3 * us) / taus["up"]), 0)
+        down = np.where(t > 1.8 * us, 1 - np.exp(-(t - 1.8 * us) / taus["down"]), 0)
+        vout = ratio * (low + 0.1 * up - 0.1 * down)
+        _write(folder / f"step_{name}.dat", {"time": t, "v(source)": source, "v(vout)": vout})
+
+
+@pytest.mark.parametrize("slow, tau, band", [(("r0_low", "up"), 60e-9, 50), (("r0_high", "down"), 70e-9, 50),
+                                             (("r1_high", "down"), 80e-9, 25), (("r1_low", "up"), 90e-9, 25)])
+def test_step_takes_the_slowest_of_eight(run_folder, capsys, slow, tau, band):
+    _step_files(run_folder, slow, tau)
     figures = post.step(run_folder)
-    assert figures["settle_ns"] == pytest.approx(60 * np.log(50), rel=0.01)
+    # a VOUT step of band mV enters the 1 mV band after tau * ln(band)
+    assert figures["settle_ns"] == pytest.approx(tau * 1e9 * np.log(band), rel=0.01)
+    assert f"worst step: {slow[0]}_{slow[1]}" in capsys.readouterr().err
+
+
+def test_step_reads_the_fast_records_too(run_folder):
+    _step_files(run_folder)
+    assert post.step(run_folder)["settle_ns"] == pytest.approx(30 * np.log(50), rel=0.01)
+
+
+def test_step_needs_all_four_records(run_folder):
+    _step_files(run_folder)
+    (run_folder / "step_r1_high.dat").unlink()
+    with pytest.raises(MeasurementError):
+        post.step(run_folder)
+
+
+def test_step_rejects_a_garbled_record(run_folder):
+    _step_files(run_folder)
+    (run_folder / "step_r0_high.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(MeasurementError):
+        post.step(run_folder)
+
+
+def test_step_fails_when_a_level_is_too_short(run_folder):
+    # a 400 ns tail still moves by 1.3 mV over the last fifth of the 1.5 us level
+    _step_files(run_folder, ("r0_low", "up"), 400e-9)
+    with pytest.raises(MeasurementError, match="not settled"):
+        post.step(run_folder)
+
+
+@pytest.mark.parametrize("levels", [[0.5, 0.5, 0.6, 0.6, 0.6, 0.6], [0.6, 0.6, 0.5, 0.5, 0.6, 0.6],
+                                    [0.5, 0.5, 0.55, 0.55, 0.5, 0.5]])
+def test_step_rejects_a_source_unlike_the_bench(run_folder, levels):
+    _step_files(run_folder, levels=levels)
+    with pytest.raises(MeasurementError):
+        post.step(run_folder)
 
 
 def test_main_fails_without_a_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["post", "lin"]) == 1
     assert post.main(["post", "nothing"]) == 2
+
+
+def _startup_files(folder, en_flag_delay, slow_flag=None):
+    """Ideal startup records: VOUT settles with 0.1 us from its enable, and BOD rises
+    en_flag_delay after an EN wake on a failing rail; slow_flag adds a BOD pulse on
+    the slow healthy ramp between two AVDD levels."""
+    us = 1e-6
+    for run in ("fast_healthy", "fast_failing", "slow_healthy", "slow_failing"):
+        fast = run.startswith("fast")
+        ramp = 100 * us if fast else 10e-3
+        t = np.arange(0, ramp + (130 * us if fast else 50 * us), 10e-9 if fast else 1e-6)
+        avdd = np.minimum(t / ramp, 1.0) * VDD
+        rail, wake_rail = (1.0, 0.7) if run.endswith("healthy") else (0.7, 1.0)
+        en = avdd.copy()
+        vsense = np.full(len(t), rail)
+        if fast:
+            off, on = ramp + 50 * us, ramp + 80 * us
+            en = np.where((t > off) & (t < on), 0.0, en)
+            vsense = np.where(t > off + 5 * us, wake_rail, rail)
+        enable = np.where(t >= (ramp + 80 * us if fast else 0), ramp + 80 * us if fast else 0.0, 0.0)
+        tap = vsense * 0.5
+        running = (en > avdd / 2) & (avdd > 1.0)
+        vout = np.where(running, tap * (1 - np.exp(-np.maximum(t - enable, 0.0) / 0.1e-6)), 0.0)
+        late = (t > enable) & (t < enable + en_flag_delay) if fast else np.zeros(len(t), bool)
+        bod = np.where(running & (tap < 0.4) & ~late, avdd, 0.0)
+        if slow_flag and run == "slow_healthy":
+            bod = np.where((avdd > slow_flag[0]) & (avdd < slow_flag[1]), avdd, bod)
+        _write(folder / f"startup_{run}.dat", {
+            "time": t, "v(avdd)": avdd, "v(en)": en, "v(range)": np.zeros(len(t)), "v(source)": vsense,
+            "v(vsense)": vsense, "v(xdut.div)": tap, "v(vout)": vout, "v(bod)": bod, "i(vdd)": np.zeros(len(t))})
+
+
+def test_startup_takes_the_late_flag_of_an_en_wake(run_folder):
+    _startup_files(run_folder, en_flag_delay=3e-6)
+    assert post.startup(run_folder)["wake_us"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_startup_false_flag_on_a_slow_ramp_fails_the_row(run_folder):
+    _startup_files(run_folder, en_flag_delay=3e-6, slow_flag=(1.2, 1.25))
+    assert post.startup(run_folder)["wake_us"] > 20
+
+
+def test_startup_needs_every_run(run_folder):
+    _startup_files(run_folder, en_flag_delay=3e-6)
+    (run_folder / "startup_slow_failing.dat").unlink()
+    with pytest.raises(MeasurementError):
+        post.startup(run_folder)

@@ -1,102 +1,0 @@
-malsen buffer phase margin against the nulling resistor
-.include rtl/malsen_ctrl.spice
-.option num_threads=1
-.param rz_length=5.7
-
-vdd avdd 0 {vdd}
-ven en_src 0 {vdd}
-ren en_src en 1k
-vrange range_src 0 0
-rrange range_src range 1k
-vref_src vref_src 0 0.4
-rref vref_src vref 1k
-vsense_src source 0 0.5
-rsense source vsense 1k
-
-xctrl en range en_a en_b sel_half sel_half_b sel_quarter sel_quarter_b avdd 0 malsen_ctrl
-xdiv vsense div sel_half sel_half_b sel_quarter sel_quarter_b avdd 0 malsen_div
-xbias avdd 0 en_a en_b ib_ota ib_comp ready malsen_bias
-vib ib ib_ota 0
-xota avdd 0 div inn out ib en_b malsen_ota rz_length={rz_length}
-xcomp avdd 0 vref div comp_out ib_comp malsen_comp
-cload out 0 2p
-
-* wire loads as in the top level
-cw_div div 0 25f
-cw_vout out 0 20f
-cw_ib ib_ota 0 15f
-cw_comp_out comp_out 0 5f
-cw_en_b en_b 0 15f
-
-* middlebrook double injection between out and inn, exact for a bidirectional loop
-vprobe inn out dc 0 ac 0
-iprobe 0 inn dc 0 ac 0
-
-.control
-* typical rz at w = 1 is 380 ohm of heads plus 325 ohm for each um of length
-foreach rz 600 1000 1500 1900 2200 2500 3000 4000 5000
-  let rz_l = ($rz - 380)/324.8
-  alterparam rz_length = $&rz_l
-  reset
-  let pm_worst = 1000
-  let failed = 0
-  foreach level 0.5 0.8 1.2
-    alter vsense_src dc = $level
-    op
-    let follow = abs(v(out) - v(div))
-    let ib_ota = i(vib)
-    if follow > 0.02
-      let failed = 1
-    end
-    if ib_ota < 1u
-      let failed = 1
-    end
-
-    alter @vprobe[acmag] = 1
-    alter @iprobe[acmag] = 0
-    ac dec 40 1 1g
-    let tv = -v(out)/v(inn)
-    set vplot = $curplot
-    alter @vprobe[acmag] = 0
-    alter @iprobe[acmag] = 1
-    ac dec 40 1 1g
-    let ti = i(vprobe)/(1 - i(vprobe))
-    let tv = {$vplot}.tv
-    let loop = (tv*ti - 1)/(tv + ti + 2)
-    let loop_db = db(loop)
-    let loop_ph = 180/pi*cph(loop)
-
-    * first downward unity-gain crossing, interpolated in dB
-    let points = length(loop_db)
-    let k = 1
-    let found = 0
-    while k < points
-      if found = 0
-        if loop_db[k-1] >= 0
-          if loop_db[k] < 0
-            let frac = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
-            let ph = loop_ph[k-1] + frac*(loop_ph[k] - loop_ph[k-1])
-            let found = 1
-          end
-        end
-      end
-      let k = k + 1
-    end
-    if found > 0
-      let pm = 180 + ph
-      if pm < pm_worst
-        let pm_worst = pm
-      end
-    else
-      let failed = 1
-    end
-  end
-
-  if failed > 0
-    echo "rz sweep: no unity-gain crossing at rz = $rz"
-    quit 1
-  end
-  echo "pm_deg_rz$rz = $&pm_worst"
-end
-.endc
-.end

@@ -12,63 +12,67 @@ MALSEN is a two-range supply-sense monitor for SKY130, built at transistor level
                                 DIV --+--> malsen_ota (+) --+--> VOUT --> 2 pF sample
                                       |          (-) <------+
                                       +--> malsen_comp (-)
- VREF (0.4 V) ------------------------------> malsen_comp (+) --> malsen_flag --> BOD
-                                                                      ^
- malsen_bias (beta multiplier) --> ib_ota, ib_comp, ready ------------+
+ VREF (0.4 V) --------------------------> malsen_comp (+) --> comp
+                                                               |
+ malsen_bias (beta multiplier, headroom replica at VREF, ready latch,
+              decision latch) <-------------------------------+
+     |--> ib_ota, ib_comp
+     +--> held, ready --> malsen_flag --> BOD
  EN, RANGE --> malsen_ctrl (sky130_fd_sc_hd cells) --> range gates, enables
 ```
 
-The range gates connect a tap of one string to MOS gates only, so the ratio is set by resistor matching and the gates add no ratio error or nonlinearity. The string stays connected with EN low. The comparator senses DIV itself, so the buffer's offset stays out of the trip point. BOD is released only by the reference's ready signal. The datasheet (doc/datasheet.rst) gives ports, operation and curves.
+The range gates connect a tap of one string to MOS gates only, so the ratio is set by resistor matching and the gates add no ratio error or nonlinearity. The gate that RANGE selects stays closed with EN low, so DIV always holds its tap, and the string stays connected. The comparator senses DIV itself, so the buffer's offset stays out of the trip point. BOD is released only by ready, a latch that is set once a delay has run with the comparator's headroom present (a replica of its tail and input device at VREF) and is cleared only by EN low. Through an AVDD sag BOD holds its last state. The buffer core is drawn (layout/malsen_ota.py, 3951.6 um2). The datasheet (doc/datasheet.rst) gives ports, operation and curves.
 
 ## Results
 
-Figures from `signoff run signoff/malsen.toml` on this revision, schematic simulation in ngspice with the PDK's combined models, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, high resistors and capacitors) and ff (1.9 V, 125 C, low resistors and capacitors). Mismatch rows use 30 fixed seeds per corner.
+Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ngspice with the PDK's combined models at tt (1.8 V, 27 C), ss (1.7 V, -40 C, high resistors and capacitors) and ff (1.9 V, 125 C, low resistors and capacitors). The buffer is the extracted netlist of the drawn core (capacitance extracted by Magic), and every other block is simulated from its schematic. Mismatch rows use 30 fixed seeds at each corner they name, and give mean minus and plus 3 sigma. A row set at tt alone has no ss or ff figure.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| linearity, RANGE=0 | 1 mV max | 0.112 mV | ff | schematic |
-| linearity, RANGE=1 | 1 mV max | 0.082 mV | ff | schematic |
-| ratio error, RANGE=0, mean and 3 sigma | +/-0.5 % | 0.089 % | ss | schematic |
-| ratio error, RANGE=1, mean and 3 sigma | +/-0.5 % | 0.178 % | ff | schematic |
-| buffer offset, 3 sigma | +/-7.5 mV | -4.80 mV | tt | schematic |
-| phase margin, 2 pF, VOUT 0.25 to 0.6 V | 55 deg min | 62.2 deg | ff | schematic |
-| settling of a 100 mV step to 1 mV | 500 ns max | 211 ns | ss | schematic |
-| BOD midpoint, mean and 3 sigma | 0.388 to 0.412 V | 0.394 V | ss | schematic |
-| BOD hysteresis, every sample | above 0 | 12.9 mV | ss | schematic |
-| AVDD current, EN high | 170 uA max | 52.3 uA | tt | schematic |
-| output noise, 1 kHz to 1 MHz (stretch) | 100 uVrms max | 53.1 uVrms | ff | schematic, estimated from .noise |
-| whole-circuit failed checks | 0 | 0 | tt, ss, ff | schematic |
-| wake from AVDD or EN | 20 us max | 2.26 us | ss | schematic |
-| model against transistors | 1.5 mV max | not built | | |
-| logic bench and reset test | 0 | not built | | |
-| flow violations and slacks | 0, 0 ns min | not built | | |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| linearity, RANGE=0 (mV) | 1 max | 0.0045 | 0.0028 | 0.0149 | extracted OTA core |
+| linearity, RANGE=1 (mV) | 1 max | 0.0030 | 0.0017 | 0.0110 | extracted OTA core |
+| ratio error, RANGE=0 (%) | +/-0.5 | -0.080 to 0.093 | -0.080 to 0.093 | -0.080 to 0.093 | schematic |
+| ratio error, RANGE=1 (%) | +/-0.5 | -0.139 to 0.157 | -0.139 to 0.156 | -0.139 to 0.157 | schematic |
+| buffer offset (mV) | +/-7.5 at tt | -5.08 to 4.91 | | | extracted OTA core |
+| phase margin, 2 pF, VOUT 0.25 to 0.6 V (deg) | 55 min | 68.9 | 72.0 | 63.8 | extracted OTA core |
+| settling of 100 mV steps at both ends of both ranges to 1 mV (ns) | 500 max | 166 | 215 | 130 | extracted OTA core |
+| BOD midpoint (V) | 0.388 to 0.412 | 0.396 to 0.404 | 0.396 to 0.404 | 0.396 to 0.404 | schematic |
+| BOD hysteresis, least of 30 samples (mV) | above 0 | 15.4 | 13.3 | 16.2 | schematic |
+| AVDD current, EN high (uA) | 170 max at tt | 58.7 | | | extracted OTA core |
+| output noise, 1 kHz to 1 MHz, estimated from .noise (uVrms) | 100 max (stretch) | 49.6 | 44.6 | 55.1 | extracted OTA core |
+| whole-circuit failed checks | 0 | 0 | 0 | 0 | extracted OTA core |
+| wake from AVDD or EN, 100 us and 10 ms ramps (us) | 20 max | 2.04 | 2.60 | 1.62 | extracted OTA core |
+| model against transistors (mV) | 1.5 max | not built | | | |
+| logic bench and reset test | 0 | not built | | | |
+| flow violations and slacks | 0, 0 ns min | not built | | | |
 
-The run ends in SIGNOFF OPEN: every row not yet built stands in signoff/pending, which CI prints. Only a run that ends in SIGNOFF PASS is signed off. None of these figures comes from an extracted layout, because no block is drawn yet.
+`signoff run signoff/malsen_ota.toml` judges the drawn core alone as a unity-gain buffer with 2 pF, fed by the real bias block and divider, after DRC (KLayout deck and Magic's full rules) and LVS: 68.9, 72.0 and 63.8 deg at tt, ss and ff, and it ends in SIGNOFF PASS. `signoff run signoff/malsen.toml` ends in SIGNOFF OPEN: every row not yet built stands in signoff/pending, which CI prints. Only a run that ends in SIGNOFF PASS is signed off.
 
 ## Commands
 
-The main job runs the whole circuit at typical and every bench once, printing their figures:
+Each of these installs the Python packages it imports and builds the decode netlist and the layout first. The main job runs the whole circuit at typical and every bench once, printing their figures:
 
     make run
 
-The tests, which CI runs (pytest on the measurement code, then `signoff run` on each configuration in signoff/):
+The tests, which CI runs (pytest on the measurement code, then `signoff run` on each configuration in signoff/, ending with the results tables and signoff/pending):
 
     make test
 
-Other targets: one per bench (`make loop CORNER=ss`), `make rtl` (the decode's cell netlist), `make rz-sweep`, `make crossings` and `make plots`, whose records are committed under doc/.
+Other targets: one per bench (`make loop CORNER=ss`), `make rtl` (the decode's cell netlist), `make layout` (build/layout/malsen_ota.gds) and `make layout-plot`, and the records committed under doc/: `make rz-sweep`, `make mismatch`, `make crossings`, `make avdd-sweep`, `make ota-op`, `make unpowered` and `make plots`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45, Yosys with `read_slang`, and the sky130A PDK under `$PDK_ROOT`. `signoff` judges every figure against the specification. The project writes no check of its own for what it checks. The Python packages (numpy, matplotlib, pytest) are listed in requirements.txt.
+The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45, Yosys with `read_slang`, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, and the sky130A PDK under `$PDK_ROOT`. `signoff` judges every figure against the specification. The project writes no check of its own for what it checks. The Python packages (numpy, matplotlib, pytest) are listed in requirements.txt.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit per block, and malsen.spice, the top level |
+| layout/ | the klayout.db script of the drawn buffer core and its plot |
 | rtl/ | malsen_ctrl.sv, the script that maps it to cells, and the generated cell netlist |
 | benches/ | ngspice decks, one per bench of the specification, and the configurations of the design sweeps |
-| malsen/ | measurements (linearity, settling, ratio, trips, whole-circuit checks) and plots |
-| tests/ | pytest, with its cases/ and the planted faults in faults/ |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| malsen/ | measurements (linearity, settling, ratio, trips, whole-circuit checks, mismatch statistics) and plots |
+| tests/ | pytest, with its cases/ and the planted faults in cases/faults/ |
+| signoff/ | the sign-off configurations, the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots and the recorded sweeps |
