@@ -133,7 +133,7 @@ Characteristics
 
 After EN rises VOUT runs past its settled value by 61, 105 and 48 mV at tt, ss and ff (top.enable_overshoot_mv of the top bench in ``signoff run signoff/malsen.toml``, a figure with no row), and settles within the wake time above. The trips are read at DIV on a fast and a slow ramp and corrected to zero ramp rate, and the hysteresis counts only where BOD keeps both states with DIV held at the midpoint. The noise is an estimate from ``.noise``. The ratio is read at the VSENSE pin, after the bench's 1 kOhm source.
 
-CROSSINGS_SENTENCE
+At the crossing corners (ss at 125 C and 1.7 V, ff at 1.7 V and 125 C, ss with low passives, ff with high passives, and ff at -40 C) the lin, loop, step, bod, top and startup benches all meet their rows, on the schematic (doc/crossings.txt) and with the extracted core (doc/crossings_extracted.txt). With the extracted core the lowest phase margin there is 63.8 deg and the lowest open-loop gain at VOUT 0.25 V is 68.0 dB (both ff at 1.7 V), under the plan's 70 dB budget, which is no row. The linearity there is 0.023 mV. The AVDD at which ready's set condition asserts stays above the AVDD from which the comparator decides right by 205 mV or more at every corner and crossing (``make avdd-sweep``, doc/avdd_sweep.txt, schematic).
 
 Curves
 ------
