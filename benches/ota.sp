@@ -37,66 +37,5 @@ cw_en_b en_b 0 15f
 vprobe inn out dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 
-.control
-let pm_worst = 1000
-let failed = 0
-foreach level 0.5 0.8 1.2
-  alter vsense_src dc = $level
-  op
-  if abs(v(out) - v(div)) > 0.02
-    echo "ota: out does not follow div at vsense $level"
-    let failed = 1
-  end
-  if i(vib) < 1u
-    echo "ota: no bias current at vsense $level"
-    let failed = 1
-  end
-
-  alter @vprobe[acmag] = 1
-  alter @iprobe[acmag] = 0
-  ac dec 40 1 1g
-  let tv = -v(out)/v(inn)
-  set vplot = $curplot
-  alter @vprobe[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac dec 40 1 1g
-  let ti = i(vprobe)/(1 - i(vprobe))
-  let tv = {$vplot}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_ph = 180/pi*cph(loop)
-
-  * first downward crossing of 0 dB, interpolated
-  let points = length(loop_db)
-  let k = 1
-  let found = 0
-  while k < points
-    if found = 0
-      if loop_db[k-1] >= 0
-        if loop_db[k] < 0
-          let frac = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
-          let ph = loop_ph[k-1] + frac*(loop_ph[k] - loop_ph[k-1])
-          let found = 1
-        end
-      end
-    end
-    let k = k + 1
-  end
-  if found > 0
-    let pm = 180 + ph
-    echo "vsense $level: pm $&pm deg"
-    if pm < pm_worst
-      let pm_worst = pm
-    end
-  else
-    echo "ota: no unity-gain crossing at vsense $level"
-    let failed = 1
-  end
-end
-
-if failed > 0
-  quit 1
-end
-echo "pm_deg = $&pm_worst"
-.endc
+.include benches/loop_gain.inc
 .end
