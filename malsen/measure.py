@@ -9,8 +9,8 @@ def _finite(*arrays):
             raise MeasurementError("empty or non-finite input")
 
 
-def line_deviation(x, y):
-    """Largest distance of y from its least-squares line over x."""
+def fit_line(x, y):
+    """Slope and intercept of the least-squares line of y over x."""
     x = np.asarray(x, float)
     y = np.asarray(y, float)
     _finite(x, y)
@@ -19,7 +19,14 @@ def line_deviation(x, y):
     if np.ptp(x) == 0:
         raise MeasurementError("x does not move")
     slope, intercept = np.polyfit(x, y, 1)
-    return float(np.max(np.abs(y - (slope * x + intercept))))
+    return float(slope), float(intercept)
+
+
+def line_deviation(x, y):
+    """Largest distance of y from its least-squares line over x."""
+    slope, intercept = fit_line(x, y)
+    x = np.asarray(x, float)
+    return float(np.max(np.abs(np.asarray(y, float) - (slope * x + intercept))))
 
 
 def ratio_error_pct(divided, pin, ideal):

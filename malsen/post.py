@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from malsen import checks, measure
-from malsen.waves import MeasurementError, column, crossings, interpolate, read, window
+from malsen.waves import MeasurementError, column, crossings, interpolate, print_figures, read, window
 
 TOLERANCE_V = 1e-3
 
@@ -214,14 +214,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m malsen.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[argv[1]](_folder())
-    except MeasurementError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(argv[1], lambda: BENCHES[argv[1]](_folder()))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -68,3 +69,15 @@ def crossings(t, v, level, direction):
         fraction = (level - v[i]) / (v[i + 1] - v[i])
         times.append(float(t[i] + fraction * (t[i + 1] - t[i])))
     return times
+
+
+def print_figures(label, compute):
+    """Print what compute returns as name = value lines, or its error, and give the exit status."""
+    try:
+        figures = compute()
+    except MeasurementError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -5,6 +5,7 @@ import pytest
 
 from malsen import post
 from malsen.waves import MeasurementError
+from synthetic import comparator
 
 VDD = 1.8
 CASES = Path(__file__).parent / "cases"
@@ -18,26 +19,6 @@ def _write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def _comparator(t, div, rise, fall, delay):
-    """Flag with static trips rise and fall and a pure delay; high while the node is low.
-
-    Trips that coincide leave no memory, so the flag is then low at the trip itself.
-    """
-    state = np.zeros(len(t), bool)
-    high = div[0] < fall
-    for i, value in enumerate(div):
-        if rise == fall:
-            high = value < fall
-        elif not high and value < fall:
-            high = True
-        elif high and value > rise:
-            high = False
-        state[i] = high
-    shift = int(round(delay / (t[1] - t[0])))
-    state = np.concatenate((np.full(shift, state[0]), state[:len(state) - shift]))
-    return np.where(state, VDD, 0.0)
-
-
 def _bod_files(folder, rise, fall, delay, hold_level):
     us = 1e-6
     t = np.arange(0, 130 * us, 5e-9)
@@ -45,14 +26,14 @@ def _bod_files(folder, rise, fall, delay, hold_level):
                        [0.885, 0.885, 0.725, 0.725, 0.885, 0.885, 0.725, 0.725, 0.885, 0.885])
     div = source * RATIO
     _write(folder / "bod_sweep.dat", {"time": t, "v(source)": source, "v(xdut.div)": div,
-                                      "v(bod)": _comparator(t, div, rise, fall, delay)})
+                                      "v(bod)": comparator(t, div, rise, fall, delay)})
     th = np.arange(0, 75 * us, 5e-9)
     mid = hold_level / RATIO
     source = np.interp(th, [0, 10 * us, 20 * us, 35 * us, 45 * us, 50 * us, 60 * us, 75 * us],
                        [0.885, 0.885, mid, mid, 0.725, 0.725, mid, mid])
     div = source * RATIO
     _write(folder / "bod_hold.dat", {"time": th, "v(source)": source, "v(xdut.div)": div,
-                                     "v(bod)": _comparator(th, div, rise, fall, delay)})
+                                     "v(bod)": comparator(th, div, rise, fall, delay)})
 
 
 @pytest.fixture
