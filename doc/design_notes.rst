@@ -137,3 +137,33 @@ Input pair in triode at ff and 125 C
 
 Output sitting high without bias
    A common-source second stage with no bias lets its load hold the output high, which is the pulse at enable that a flag gated only by the bias current would pass. A weak keeper holds the second-stage node high with no bias, so the output inverter sits low.
+
+Decode bench and flow
+---------------------
+
+Reset test refused by Icarus
+   The first reset test printed the bits it had checked through a part select whose width was an argument of the check task, and Icarus refuses a part select that is not constant. The task now builds the printed bits one at a time.
+
+ngspice waiting for ever on a missing Icarus module
+   With the compiled module of d_cosim missing, Icarus reported that it could not open the file. ngspice then either ran on with every drive at 0 V or waited without end, which it did in three of five trials of the logic deck, once for over 10 minutes. The bench script now compiles the module into the run folder and stops before ngspice starts if it is missing, and drives at 0 V would fail the truth table. The complete deck ran 20 times with no wait and the same checks.
+
+Verilog-A model
+---------------
+
+A parameter named slew
+   OpenVAF refuses ``slew`` as an identifier, because it is a keyword of Verilog-AMS. The buffer's slew-rate parameter is ``slew_rate``.
+
+Loop gain missing from the buffer deck
+   The buffer deck first read its output limits with ``save v(out_open)``, and that save list still held when the double-injection AC runs came next, so ``v(inn)`` and ``i(vprobe)`` did not exist. The deck now saves those vectors before the AC runs.
+
+A step at time zero in the slew record
+   The buffer deck's DIV source carries ``dc 0.4`` for the operating point of the AC runs, and the transient then started from that value while the PWL began at 0.25 V, so the record opened with an extra falling edge. The deck sets the dc value to 0.25 V before the transient.
+
+Slow dc sweep of the top cell
+   Under the settings that signoff gives ngspice (``ngbehavior=hsa``), every point of a dc sweep of the transistor top cell goes through dynamic gmin stepping. With 5 mV steps the comparison of model and transistors took 2 min 44 s at tt on its own. The sweep now takes 20 mV steps in range 0 and 25 mV steps in range 1, and the whole model bench took 71 s at tt and 97 s at ss.
+
+Model flag late on slow ramps
+   With a comparator time constant of 100 ns in the model, the state node lingers near its fold, and on the 1 ms ramps of ``make model-ramps`` BOD rose at DIV of 0.3915 V and fell at 0.4085 V against trips of 0.392 and 0.408 V. At 20 ns the same ramps gave 0.3919 and 0.4081 V, and 20 ns is the default.
+
+Model's ready latch set early
+   The set point of the model's ready latch was placed on the wrong side of the latch's fold, so ready rose once the delay node reached about 0.27 instead of 0.5. With the tt parameters of the model bench, the transient of ``make model-ramps`` also stopped at 1.89 us on a time step too small at BOD. With the sign corrected, BOD on a failing rail rose 2.05 us after EN for a 2.0 us ready delay, and both ramp records ran.

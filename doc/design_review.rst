@@ -46,7 +46,7 @@ The plan was reviewed before any design work, from the requirements and the plan
      - A ratio-only model ignores the 200 kOhm string behind the 1 kOhm source and lands 3 mV from the transistors at 1.2 V.
      - serious
      - The model carries the string's input resistance from the block run at each corner.
-     - model bench (model_agreement), not built yet
+     - model bench (model_agreement), which extracts r_string at each corner
    * - DR8
      - With EN low the loop sits at zero current, where an ungated start-up leg conducts against the power-down switch.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any design work, from the requirements and the plan
      - The decode has no clock, so the flow's slacks are not finite figures.
      - minor
      - A virtual clock with input and output delays.
-     - flow bench, not built yet
+     - flow bench (flow_setup, flow_hold), with -min and -max input and output delays
    * - DR12
      - With AVDD at 0 V the range-gate PMOS junctions conduct about 8 uA from the 1.0 V tap into AVDD at VSENSE = 2.0 V.
      - minor
@@ -171,7 +171,7 @@ The landed circuit was reviewed by simulation and by reading its netlists and wa
      - With the range selects following RANGE whatever EN is, a reset test that leaves RANGE unknown sees unknown outputs.
      - minor
      - The reset test drives RANGE to 0 and to 1 with EN low.
-     - reset test, not built yet
+     - reset test of the logic bench (logic_reset)
    * - R30
      - With VREF still at 0.1 V when EN rises, the replica needs 0.3 V less AVDD and reads headroom, and the comparator then holds BOD low on a failing rail.
      - minor

@@ -76,7 +76,65 @@ def rows(folder, bench, corners, names, count):
     return result
 
 
+# VSENSE at the ends of each range, and the ideal division
+RANGE_ENDS = {"r0": ((0.5, 1.2), 0.5), "r1": ((1.0, 2.0), 0.25)}
+ERROR_COLUMNS = ("range", "corner", "samples", "vsense_v", "mean_mv", "sigma_mv", "mean-3sigma_mv", "mean+3sigma_mv")
+
+
+def vout_error_mv(ratio_err_pct, offset_mv, vsense, ideal):
+    """VOUT minus the ideal division of the VSENSE pin, in mV, for each sample.
+
+    The buffer offset is the one read at VOUT 0.4 V, which the match bench gives for
+    range 0 alone, and it serves both ranges because the buffer sees the same DIV span.
+    """
+    ratio_err_pct = np.asarray(ratio_err_pct, float)
+    offset_mv = np.asarray(offset_mv, float)
+    if ratio_err_pct.shape != offset_mv.shape or not len(ratio_err_pct):
+        raise MeasurementError("ratio errors and offsets must pair up, one of each per sample")
+    if vsense <= 0 or not 0 < ideal < 1:
+        raise MeasurementError(f"VSENSE {vsense} V and ratio {ideal} give no division")
+    return vsense * ideal * ratio_err_pct / 100 * 1e3 + offset_mv
+
+
+def vout_error_rows(folder, corners, count):
+    result = []
+    for corner in corners:
+        names = [f"{name}_ratio_err_pct" for name in RANGE_ENDS] + ["offset_mv"]
+        values = sample_values(folder, "match", corner, names, count)
+        for name, (ends, ideal) in RANGE_ENDS.items():
+            for vsense in ends:
+                error = vout_error_mv(values[f"{name}_ratio_err_pct"], values["offset_mv"], vsense, ideal)
+                figures = statistics(error)
+                result.append([name, corner, str(count), f"{vsense:g}"]
+                              + [f"{figures[key]:.4g}" for key in ("mean", "sigma", "mean-3sigma", "mean+3sigma")])
+    return result
+
+
+def _print_table(table):
+    widths = [max(len(row[column]) for row in table) for column in range(len(table[0]))]
+    for row in table:
+        print("  ".join(field.ljust(width) for field, width in zip(row, widths)).rstrip())
+
+
+def vout_error_main(groups):
+    if not groups or len(groups) % 3:
+        print("usage: python3 -m malsen.mismatch vout-error {FOLDER CORNER[,CORNER] SAMPLES}...", file=sys.stderr)
+        return 2
+    table = [list(ERROR_COLUMNS)]
+    try:
+        for start in range(0, len(groups), 3):
+            folder, corners, count = groups[start:start + 3]
+            table += vout_error_rows(folder, corners.split(","), int(count))
+    except (MeasurementError, ValueError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    _print_table(table)
+    return 0
+
+
 def main(argv):
+    if argv[1:2] == ["vout-error"]:
+        return vout_error_main(argv[2:])
     groups = argv[1:]
     if not groups or len(groups) % 5:
         print("usage: python3 -m malsen.mismatch {FOLDER BENCH CORNER[,CORNER] SAMPLES FIGURE[,FIGURE]}...",
@@ -90,9 +148,7 @@ def main(argv):
     except (MeasurementError, ValueError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
-    widths = [max(len(row[column]) for row in table) for column in range(len(COLUMNS))]
-    for row in table:
-        print("  ".join(field.ljust(width) for field, width in zip(row, widths)).rstrip())
+    _print_table(table)
     return 0
 
 

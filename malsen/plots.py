@@ -90,11 +90,70 @@ def whole_circuit(out):
     fig.savefig(out / "whole_circuit.png", dpi=80)
 
 
+def transfer(out):
+    fig, axes = plt.subplots(1, 2, figsize=(7, 2.8), sharey=True)
+    for axis, (name, title, ratio) in zip(axes, (("r0", "RANGE=0", 0.5), ("r1", "RANGE=1", 0.25))):
+        for corner in CORNERS:
+            waves = read(_run("lin", corner) / f"lin_{name}.dat")
+            source, vout = waves["v-sweep"], waves["v(vout)"]
+            axis.plot(source, (vout - ratio * source) * 1e3, label=corner)
+        axis.set_title(title)
+        axis.set_xlabel("VSENSE source (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT - ideal division (mV)")
+    axes[1].legend()
+    fig.tight_layout()
+    fig.savefig(out / "transfer.png", dpi=80)
+
+
+def _pins_run(folder, bench, corner):
+    return Path(folder) / "spec" / bench / corner
+
+
+def output_impedance(out, pins):
+    fig, axis = plt.subplots(figsize=(5, 2.8))
+    for corner in CORNERS:
+        waves = read(_pins_run(pins, "pins", corner) / "pins_zout.dat")
+        axis.loglog(waves["frequency"], waves["zout_ohm"], label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|Zout| (Ohm)")
+    axis.set_title("VOUT closed-loop output impedance, no load")
+    axis.legend()
+    axis.grid(alpha=0.3, which="both")
+    fig.tight_layout()
+    fig.savefig(out / "output_impedance.png", dpi=80)
+
+
+def bod_delay(out, pins):
+    fig, axes = plt.subplots(2, 2, figsize=(7, 4), sharex="col")
+    steps = ((70e-6, "DIV 0.43 to 0.37 V"), (80e-6, "DIV 0.37 to 0.43 V"))
+    for column, (at, title) in enumerate(steps):
+        for corner in CORNERS:
+            waves = read(_pins_run(pins, "timing", corner) / "timing_bod.dat")
+            t = waves["time"]
+            inside = (t > at - 50e-9) & (t < at + 600e-9)
+            shifted = (t[inside] - at) * 1e9
+            axes[0, column].plot(shifted, waves["v(xdut.div)"][inside], label=corner)
+            axes[1, column].plot(shifted, waves["v(bod)"][inside], label=corner)
+        axes[0, column].set_title(title)
+        axes[1, column].set_xlabel("time after the VSENSE step (ns)")
+    axes[0, 0].set_ylabel("DIV (V)")
+    axes[1, 0].set_ylabel("BOD (V)")
+    axes[0, 1].legend(fontsize=7)
+    for axis in axes.flat:
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "bod_delay.png", dpi=80)
+
+
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else Path("doc/plots")
+    pins = Path(argv[2]) if len(argv) > 2 else BUILD / "pins"
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (linearity, step, brownout, whole_circuit):
+    for plot in (linearity, step, brownout, whole_circuit, transfer):
         plot(out)
+    for plot in (output_impedance, bod_delay):
+        plot(out, pins)
     return 0
 
 

@@ -81,3 +81,49 @@ def test_main_fails_on_bad_arguments_or_data(tmp_path, capsys):
     assert mismatch.main(["mismatch", str(tmp_path), "match", "tt", "2"]) == 2
     assert mismatch.main(["mismatch", str(tmp_path), "match", "tt", "2", "offset_mv"]) == 1
     assert mismatch.main(["mismatch", str(tmp_path), "match", "tt", "two", "offset_mv"]) == 1
+
+
+def test_vout_error_known_answer():
+    # 0.1 % of 0.6 V is 0.6 mV, added to each sample's own offset
+    error = mismatch.vout_error_mv([0.1, -0.2], [2.0, -1.0], 1.2, 0.5)
+    assert error == pytest.approx([2.6, -2.2])
+    # the same ratio error at range 1's top end, 0.5 V of DIV
+    assert mismatch.vout_error_mv([0.1], [0.0], 2.0, 0.25) == pytest.approx([0.5])
+
+
+@pytest.mark.parametrize("ratio, offset, vsense, ideal", [
+    ([0.1, 0.2], [1.0], 1.2, 0.5),
+    ([], [], 1.2, 0.5),
+    ([0.1], [1.0], 0.0, 0.5),
+    ([0.1], [1.0], 1.2, 2.0),
+])
+def test_vout_error_rejects_unpaired_or_undefined_input(ratio, offset, vsense, ideal):
+    with pytest.raises(MeasurementError):
+        mismatch.vout_error_mv(ratio, offset, vsense, ideal)
+
+
+def _error_samples(folder, corner, samples):
+    for index, (r0, r1, offset) in enumerate(samples, start=1):
+        run = folder / "spec" / "match" / f"{corner}_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"r0_ratio_err_pct = {r0}\noffset_mv = {offset}\nr1_ratio_err_pct = {r1}\n")
+
+
+def test_vout_error_rows_per_range_end(tmp_path, capsys):
+    _error_samples(tmp_path, "tt", [(0.2, -0.4, 1.0), (0.0, 0.0, 3.0)])
+    assert mismatch.main(["mismatch", "vout-error", str(tmp_path), "tt", "2"]) == 0
+    lines = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert lines[0] == list(mismatch.ERROR_COLUMNS)
+    rows = {(row[0], row[3]): [float(field) for field in row[4:]] for row in lines[1:]}
+    assert set(rows) == {("r0", "0.5"), ("r0", "1.2"), ("r1", "1"), ("r1", "2")}
+    # range 0 at 1.2 V reads 2.2 and 3 mV, range 1 at 2.0 V reads -1 and 3 mV
+    assert rows[("r0", "1.2")][0] == pytest.approx(2.6, abs=1e-3)
+    assert rows[("r0", "1.2")][1] == pytest.approx(0.8 / math.sqrt(2), abs=1e-3)
+    assert rows[("r1", "2")][0] == pytest.approx(1.0, abs=1e-3)
+    assert rows[("r1", "2")][1] == pytest.approx(4.0 / math.sqrt(2), abs=1e-3)
+
+
+def test_vout_error_fails_on_missing_figure_or_arguments(tmp_path, capsys):
+    _samples(tmp_path, "tt", {1: 1.0, 2: 2.0})
+    assert mismatch.main(["mismatch", "vout-error", str(tmp_path), "tt", "2"]) == 1
+    assert mismatch.main(["mismatch", "vout-error", str(tmp_path), "tt"]) == 2

@@ -42,11 +42,12 @@ Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ng
 | output noise, 1 kHz to 1 MHz, estimated from .noise (uVrms) | 100 max (stretch) | 49.6 | 44.6 | 55.1 | extracted OTA core |
 | whole-circuit failed checks | 0 | 0 | 0 | 0 | extracted OTA core |
 | wake from AVDD or EN, 100 us and 10 ms ramps (us) | 20 max | 2.04 | 2.60 | 1.62 | extracted OTA core |
-| model against transistors (mV) | 1.5 max | not built | | | |
-| logic bench and reset test | 0 | not built | | | |
-| flow violations and slacks | 0, 0 ns min | not built | | | |
+| model VOUT against the transistors, both ranges (mV) | 1.5 max | 0.0072 | 0.0028 | 0.0217 | model against extracted OTA core |
+| logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | Icarus with the model |
+| flow violations | 0 | 0 | | | routed decode |
+| flow setup and hold slack, worst of slow and fast Liberty (ns) | 0 min | 3.36, 0.459 | | | routed decode |
 
-`signoff run signoff/malsen_ota.toml` judges the drawn core alone as a unity-gain buffer with 2 pF, fed by the real bias block and divider, after DRC (KLayout deck and Magic's full rules) and LVS: 68.9, 72.0 and 63.8 deg at tt, ss and ff, and it ends in SIGNOFF PASS. `signoff run signoff/malsen.toml` ends in SIGNOFF OPEN: every row not yet built stands in signoff/pending, which CI prints. Only a run that ends in SIGNOFF PASS is signed off.
+`signoff run signoff/malsen_ota.toml` judges the drawn core alone as a unity-gain buffer with 2 pF, fed by the real bias block and divider, after DRC (KLayout deck and Magic's full rules) and LVS: 68.9, 72.0 and 63.8 deg at tt, ss and ff, and it ends in SIGNOFF PASS. `signoff run signoff/malsen.toml` ends in SIGNOFF PASS, and catches its four planted faults: a narrow Miller capacitor in the layout script (phase margin), a weak comparator load (hysteresis), a range-gate PMOS body tied to AVSS (model agreement) and a select of the wrong polarity in the decode (logic bench). The core's configuration catches a fifth, a missing via on the capacitor's bottom plate, by LVS. signoff/pending, which CI prints, holds only the power-on reset, which is later work. Only a run that ends in SIGNOFF PASS is signed off.
 
 ## Commands
 
@@ -58,11 +59,11 @@ The tests, which CI runs (pytest on the measurement code, then `signoff run` on 
 
     make test
 
-Other targets: one per bench (`make loop CORNER=ss`), `make rtl` (the decode's cell netlist), `make layout` (build/layout/malsen_ota.gds) and `make layout-plot`, and the records committed under doc/: `make rz-sweep`, `make mismatch`, `make crossings`, `make avdd-sweep`, `make ota-op`, `make unpowered` and `make plots`.
+Other targets: one per bench (`make loop CORNER=ss`, `make logic`, `make flow`), `make rtl` (the decode's cell netlist), `make layout` (build/layout/malsen_ota.gds) and `make layout-plot`, `make model` (build/model/malsen.osdi), and the records committed under doc/: `make model-linearity` and `make model-ramps` (on the model), `make rz-sweep`, `make mismatch`, `make crossings`, `make avdd-sweep`, `make ota-op`, `make unpowered`, `make pins`, `make area` and `make plots`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45, Yosys with `read_slang`, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, and the sky130A PDK under `$PDK_ROOT`. `signoff` judges every figure against the specification. The project writes no check of its own for what it checks. The Python packages (numpy, matplotlib, pytest) are listed in requirements.txt.
+The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45, OpenVAF, Icarus Verilog 13 (iverilog and vvp, also run by ngspice's d_cosim), Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, and the sky130A PDK under `$PDK_ROOT`. `signoff` judges every figure against the specification. The project writes no check of its own for what it checks. The Python packages (numpy, matplotlib, pytest) are listed in requirements.txt.
 
 ## Layout of the repository
 
@@ -71,8 +72,10 @@ The project needs `signoff`, the sign-off command installed on these machines, a
 | cells/ | one hand-written subcircuit per block, and malsen.spice, the top level |
 | layout/ | the klayout.db script of the drawn buffer core and its plot |
 | rtl/ | malsen_ctrl.sv, the script that maps it to cells, and the generated cell netlist |
-| benches/ | ngspice decks, one per bench of the specification, and the configurations of the design sweeps |
-| malsen/ | measurements (linearity, settling, ratio, trips, whole-circuit checks, mismatch statistics) and plots |
+| model/ | malsen.va, the Verilog-A model for OpenVAF |
+| flow/ | the OpenROAD flow configuration, constraints and run script of the decode |
+| benches/ | ngspice decks, one per bench of the specification, the model's block decks (benches/model/), the decode's bench and reset test (benches/logic/), and the configurations of the design sweeps |
+| malsen/ | measurements (linearity, settling, ratio, trips, whole-circuit checks, mismatch statistics), the model's parameter extraction, the logic and flow figures, and plots |
 | tests/ | pytest, with its cases/ and the planted faults in cases/faults/ |
 | signoff/ | the sign-off configurations, the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots and the recorded sweeps |
