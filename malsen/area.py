@@ -41,6 +41,7 @@ def device_area(path):
     """Sum of w times l over the kit devices of a schematic, in um2, at the parameter defaults."""
     total = 0.0
     count = 0
+    defaults = None
     for number, model, code in _instances(path, KIT_DEVICE):
         sizes = dict(SIZE.findall(code))
         if set(sizes) != {"w", "l"}:
@@ -48,7 +49,7 @@ def device_area(path):
         product = 1.0
         for text in sizes.values():
             if text.startswith("{"):
-                defaults = _defaults(path)
+                defaults = _defaults(path) if defaults is None else defaults
                 if text[1:-1] not in defaults:
                     raise MeasurementError(f"{path}:{number}: no default for {text}")
                 product *= defaults[text[1:-1]]
@@ -93,8 +94,9 @@ def estimates(cells_folder, drawn_area, ctrl_netlist, liberty):
     if drawn_area <= 0:
         raise MeasurementError("the drawn area must be positive")
     folder = Path(cells_folder)
-    scale = drawn_area / device_area(folder / f"{DRAWN}.spice")
-    rows = [(DRAWN, device_area(folder / f"{DRAWN}.spice"), drawn_area)]
+    drawn_devices = device_area(folder / f"{DRAWN}.spice")
+    scale = drawn_area / drawn_devices
+    rows = [(DRAWN, drawn_devices, drawn_area)]
     for block in BLOCKS:
         devices = device_area(folder / f"{block}.spice")
         rows.append((block, devices, devices * scale))

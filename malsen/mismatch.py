@@ -116,15 +116,15 @@ def _print_table(table):
         print("  ".join(field.ljust(width) for field, width in zip(row, widths)).rstrip())
 
 
-def vout_error_main(groups):
-    if not groups or len(groups) % 3:
-        print("usage: python3 -m malsen.mismatch vout-error {FOLDER CORNER[,CORNER] SAMPLES}...", file=sys.stderr)
+def _table(groups, size, usage, header, make_rows):
+    """Print the rows that make_rows gives for each group of size arguments, under header."""
+    if not groups or len(groups) % size:
+        print(f"usage: python3 -m malsen.mismatch {usage}", file=sys.stderr)
         return 2
-    table = [list(ERROR_COLUMNS)]
+    table = [list(header)]
     try:
-        for start in range(0, len(groups), 3):
-            folder, corners, count = groups[start:start + 3]
-            table += vout_error_rows(folder, corners.split(","), int(count))
+        for start in range(0, len(groups), size):
+            table += make_rows(*groups[start:start + size])
     except (MeasurementError, ValueError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
@@ -134,22 +134,11 @@ def vout_error_main(groups):
 
 def main(argv):
     if argv[1:2] == ["vout-error"]:
-        return vout_error_main(argv[2:])
-    groups = argv[1:]
-    if not groups or len(groups) % 5:
-        print("usage: python3 -m malsen.mismatch {FOLDER BENCH CORNER[,CORNER] SAMPLES FIGURE[,FIGURE]}...",
-              file=sys.stderr)
-        return 2
-    table = [list(COLUMNS)]
-    try:
-        for start in range(0, len(groups), 5):
-            folder, bench, corners, count, names = groups[start:start + 5]
-            table += rows(folder, bench, corners.split(","), names.split(","), int(count))
-    except (MeasurementError, ValueError) as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 1
-    _print_table(table)
-    return 0
+        return _table(argv[2:], 3, "vout-error {FOLDER CORNER[,CORNER] SAMPLES}...", ERROR_COLUMNS,
+                      lambda folder, corners, count: vout_error_rows(folder, corners.split(","), int(count)))
+    return _table(argv[1:], 5, "{FOLDER BENCH CORNER[,CORNER] SAMPLES FIGURE[,FIGURE]}...", COLUMNS,
+                  lambda folder, bench, corners, count, names:
+                  rows(folder, bench, corners.split(","), names.split(","), int(count)))
 
 
 if __name__ == "__main__":

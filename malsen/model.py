@@ -11,7 +11,7 @@ import numpy as np
 
 from malsen import measure
 from malsen.measure import _finite, fit_line
-from malsen.post import _moving_runs, _until_next
+from malsen.post import _environment, _folder, _moving_runs, _until_next, _vdd, ramp_trips
 from malsen.waves import MeasurementError, column, crossings, interpolate, print_figures, read, window
 
 ROOT = Path.cwd()
@@ -169,16 +169,8 @@ def headroom(supply, flag):
 
 
 def trips(t, source, div, flag, vdd):
-    """Rising and falling trips at DIV, each corrected for the flag's delay from two ramp rates."""
-    runs = _moving_runs(t, source)
-    if len(runs) != 4:
-        raise MeasurementError(f"{len(runs)} ramps, expected four")
-    readings = {1: [], -1: []}
-    for start, end, sign, stop in _until_next(runs, t):
-        # a falling node raises the flag
-        readings[sign].append(measure.trip(t, flag, div, vdd / 2, -sign, start, stop, (start, end)))
-    rising, _ = measure.rate_corrected(*readings[1])
-    falling, _ = measure.rate_corrected(*readings[-1])
+    """Rising and falling trips at DIV, which the model's hysteresis needs in that order."""
+    rising, falling = ramp_trips(t, source, div, flag, vdd)
     if rising <= falling:
         raise MeasurementError(f"rising trip {rising:.4f} V is not above the falling one {falling:.4f} V")
     return rising, falling
@@ -378,16 +370,9 @@ def agreement(folder):
     return measure.worst(worst, "max")[1]
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
-
-
 def bench():
-    folder = Path(_environment("SIGNOFF_DIR"))
-    vdd = float(_environment("SIGNOFF_VDD"))
+    folder = _folder()
+    vdd = _vdd()
     write_corner(folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"))
     for deck in ("div", "ota", "comp", "bias"):
         run_deck(folder, deck)

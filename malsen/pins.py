@@ -1,11 +1,10 @@
 """Figures of the timing bench, read from what its deck wrote in the run folder."""
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from malsen import checks, measure
+from malsen.post import _folder, _vdd
 from malsen.waves import MeasurementError, column, crossings, interpolate, print_figures, read, window
 
 US = 1e-6
@@ -165,19 +164,7 @@ def timing(folder, vdd):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not folder or supply is None:
-        print("timing: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 1
-    return print_figures("timing", lambda: timing(Path(folder), _number(supply)))
-
-
-def _number(text):
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasurementError(f"{text!r} is not a number") from None
+    return print_figures("timing", lambda: timing(_folder(), _vdd()))
 
 
 if __name__ == "__main__":

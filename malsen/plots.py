@@ -18,21 +18,26 @@ def _run(bench, corner):
     return BUILD / f"malsen.sim.{bench}" / "spec" / bench / corner
 
 
-def linearity(out):
+def _both_ranges(out, file_name, x_label, y_label, error):
+    """VOUT error over each range at each corner, error(source, vout, ratio) in V."""
     fig, axes = plt.subplots(1, 2, figsize=(7, 2.8), sharey=True)
-    for axis, (name, title) in zip(axes, (("r0", "RANGE=0"), ("r1", "RANGE=1"))):
+    for axis, (name, title, ratio) in zip(axes, (("r0", "RANGE=0", 0.5), ("r1", "RANGE=1", 0.25))):
         for corner in CORNERS:
             waves = read(_run("lin", corner) / f"lin_{name}.dat")
-            x, y = waves["v-sweep"], waves["v(vout)"]
-            residual = y - np.polyval(np.polyfit(x, y, 1), x)
-            axis.plot(x, residual * 1e3, label=corner)
+            source, vout = waves["v-sweep"], waves["v(vout)"]
+            axis.plot(source, error(source, vout, ratio) * 1e3, label=corner)
         axis.set_title(title)
-        axis.set_xlabel("VSENSE (V)")
+        axis.set_xlabel(x_label)
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("VOUT off best-fit line (mV)")
+    axes[0].set_ylabel(y_label)
     axes[1].legend()
     fig.tight_layout()
-    fig.savefig(out / "linearity.png", dpi=80)
+    fig.savefig(out / file_name, dpi=80)
+
+
+def linearity(out):
+    _both_ranges(out, "linearity.png", "VSENSE (V)", "VOUT off best-fit line (mV)",
+                 lambda source, vout, ratio: vout - np.polyval(np.polyfit(source, vout, 1), source))
 
 
 def step(out):
@@ -91,19 +96,8 @@ def whole_circuit(out):
 
 
 def transfer(out):
-    fig, axes = plt.subplots(1, 2, figsize=(7, 2.8), sharey=True)
-    for axis, (name, title, ratio) in zip(axes, (("r0", "RANGE=0", 0.5), ("r1", "RANGE=1", 0.25))):
-        for corner in CORNERS:
-            waves = read(_run("lin", corner) / f"lin_{name}.dat")
-            source, vout = waves["v-sweep"], waves["v(vout)"]
-            axis.plot(source, (vout - ratio * source) * 1e3, label=corner)
-        axis.set_title(title)
-        axis.set_xlabel("VSENSE source (V)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("VOUT - ideal division (mV)")
-    axes[1].legend()
-    fig.tight_layout()
-    fig.savefig(out / "transfer.png", dpi=80)
+    _both_ranges(out, "transfer.png", "VSENSE source (V)", "VOUT - ideal division (mV)",
+                 lambda source, vout, ratio: vout - ratio * source)
 
 
 def _pins_run(folder, bench, corner):

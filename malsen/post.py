@@ -11,18 +11,23 @@ from malsen.waves import MeasurementError, column, crossings, interpolate, print
 TOLERANCE_V = 1e-3
 
 
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
 def _folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    return Path(folder)
+    return Path(_environment("SIGNOFF_DIR"))
 
 
 def _vdd():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise MeasurementError("SIGNOFF_VDD is not set")
-    return float(value)
+    value = _environment("SIGNOFF_VDD")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is {value!r}, not a number") from None
 
 
 def _moving_runs(t, source, step=1e-7):
@@ -110,21 +115,25 @@ def step(folder):
     return {"settle_ns": worst * 1e9}
 
 
-def bod(folder):
-    vdd = _vdd()
-    sweep = read(folder / "bod_sweep.dat")
-    t = column(sweep, "time")
-    div = column(sweep, "v(xdut.div)")
-    flag = column(sweep, "v(bod)")
-    runs = _moving_runs(t, column(sweep, "v(source)"))
+def ramp_trips(t, source, node, flag, vdd):
+    """Rising and falling trips of node over two ramp rates each way, corrected for the flag's delay."""
+    runs = _moving_runs(t, source)
     if len(runs) != 4:
-        raise MeasurementError(f"bod sweep has {len(runs)} ramps, expected four")
+        raise MeasurementError(f"{len(runs)} ramps, expected four")
     readings = {1: [], -1: []}
     for start, end, sign, stop in _until_next(runs, t):
         # a falling node raises the flag, a rising node drops it
-        readings[sign].append(measure.trip(t, flag, div, vdd / 2, -sign, start, stop, (start, end)))
+        readings[sign].append(measure.trip(t, flag, node, vdd / 2, -sign, start, stop, (start, end)))
     rising, _ = measure.rate_corrected(*readings[1])
     falling, _ = measure.rate_corrected(*readings[-1])
+    return rising, falling
+
+
+def bod(folder):
+    vdd = _vdd()
+    sweep = read(folder / "bod_sweep.dat")
+    rising, falling = ramp_trips(column(sweep, "time"), column(sweep, "v(source)"), column(sweep, "v(xdut.div)"),
+                                 column(sweep, "v(bod)"), vdd)
     midpoint = (rising + falling) / 2
 
     hold = read(folder / "bod_hold.dat")
