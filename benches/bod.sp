@@ -9,9 +9,10 @@ vref_src vref_src 0 0.4
 rref vref_src vref 1k
 vsense_src source 0 pwl(0 {vhi} 10u {vhi} 20u {vlo} 25u {vlo} 35u {vhi} 40u {vhi} 80u {vlo} 85u {vlo} 125u {vhi} 130u {vhi})
 rsense source vsense 1k
-xdut avdd 0 vsense vref en range vout bod malsen
+xdut avdd 0 vsense vref en range vout bod por_n malsen
 cload vout 0 2p
 cbod bod 0 100f
+cpor por_n 0 100f
 
 .option num_threads=1
 .control

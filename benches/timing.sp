@@ -12,9 +12,10 @@ vref_src vref_src 0 0.4
 rref vref_src vref 1k
 vsense_src source 0 pwl(0 {vhi} 15u {vhi} 35u {vlo} 40u {vlo} 60u {vhi} 70u {vhi} 70.01u {vlo} 80u {vlo} 80.01u {vhi} 100u {vhi} 100.01u {vlo} 112u {vlo})
 rsense source vsense 1k
-xdut avdd 0 vsense vref en range vout bod malsen
+xdut avdd 0 vsense vref en range vout bod por_n malsen
 cload vout 0 2p
 cbod bod 0 100f
+cpor por_n 0 100f
 
 * 10 uA into bod while it is low, then out of it while it is high
 iload_bod 0 bod pwl(0 0 90u 0 90.05u 10u 95u 10u 95.05u 0 105u 0 105.05u -10u 110u -10u 110.05u 0)

@@ -101,4 +101,37 @@ xmfp1 fp track avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 xmfp2 held_b held fp avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfn2 held_b held fn avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfn1 fn trackb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* collapse detector
+* a wide hvt pull-up against two nmos in series sets the threshold with no bias.
+* On 1 ms avdd ramps clear releases at 0.74 to 0.98 V and asserts again at 0.73
+* to 0.94 V over the corners. The stage is cut while en is low, which asserts
+* clear.
+xmcsw sense_top en_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcp sense avss sense_top avdd sky130_fd_pr__pfet_01v8_hvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ hvt and wide, so the trip sits near its threshold with 0.8 nA or more
+xmcn sense avdd stack avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with xmcd, about half of avdd on each gate
+xmcd stack stack limit1 avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcl1 limit1 avdd limit2 avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ four long devices limit the stage to 0.9 uA at 1.9 V
+xmcl2 limit2 avdd limit3 avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcl3 limit3 avdd limit4 avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcl4 limit4 avdd avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcip clear sense avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, so clear follows avdd at 0.6 V at ss
+xmcin clear sense avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, sense stays up to 0.25 V while asserted
+xmcrdy rdy clear avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the delay cap before clear releases
+xmcready ready clear avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcheld held clear avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ overrides xmheldp
+
+* collapse memory
+* with avdd at 0 V every node keeps 0.4 to 0.55 V for tens of microseconds, and
+* sense left high would hold clear released through the return. peak keeps
+* avdd less an nmos threshold after avdd falls, so collapse rises to peak while
+* avdd is near 0 V and empties sense, the delay cap and both latches.
+xmpeak avdd avdd peak avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcpeak peak avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, over ten times the load on collapse
+xmcollp collapse avdd peak peak sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hvt, off through a sag to 1.3 V
+xmcolln collapse avdd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwsense sense collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwrdy rdy collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwready ready collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwheld held collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -30,6 +30,18 @@ Rz sweep on the loop deck
 Settling check on an oscillating follower
    With the Miller capacitor fault applied, the follower rings at tt and the step measurement first reported a level that was too short. It now says that VOUT still moves at the end of the level, so it has not settled.
 
+Two-rate correction biased by the reset's lag
+   The reset's comparator lags more as its overdrive falls, so trip ramps of 3.5 and 0.9 mV/us corrected the rising threshold several millivolts high against a much slower ramp, and the 10 ms ramps read a negative release delay. The por and por_trip benches ramp at 0.9 and 0.25 mV/us.
+
+Ripple restarting the release clock
+   The por check counts POR_N low once the longest delay has run since AVDD passed the threshold. Ripple on a 1.7 V supply crosses 1.7 V every period, so the clock restarted each time and POR_N was never judged. The clock now restarts only after AVDD has been below 1.5 V, and a test with a threshold above a 1.7 V supply covers it.
+
+A dip found twice
+   The dip search started at 1.7 V while the ramp was still below the dip level, so the post found two dips. It now starts where AVDD first reaches the dip level.
+
+POR_N judged on a falling edge
+   The check of POR_N high with AVDD below 1.5 V first applied at once on a falling AVDD, which asks the reset to assert within the 100 ns and 0.5 us edges of the dip and collapse cases. A dip shorter than 2 us need not assert POR_N, so POR_N may now lag AVDD by 2 us after it was last at 1.5 V or above. A test checks that a 1.5 us lag passes and a 3 us lag fails.
+
 Divider and range gates
 -----------------------
 
@@ -123,6 +135,24 @@ Replica swing at ss and -40 C
 Decision latch flipping as it closed
    In the AVDD sag to 1.3 V at ff and -40 C, a floating inner node of the latch's clocked feedback inverter shared its charge onto held_b as the latch closed, and BOD changed state. The clocked devices now sit at the rails and the data devices at held_b.
 
+A collapse detector that kept its own state
+   The first collapse detector in malsen_bias held its sense node high while released, and that node kept about a third of a volt through 20 us with AVDD at 0 V. On the return it was pulled up with AVDD through its PMOS well junction, so the clear never asserted. A peak memory now empties the sense node, both latches and the delay capacitor while AVDD is near 0 V.
+
+Latches cleared but not the delay
+   Clearing only the ready and decision latches left the ready delay capacitor charged, so track came up high at low AVDD and would set ready without the delay. The clear and the peak memory also empty the capacitor.
+
+A tall detector stack too slow when cold
+   A detector with five stacked NMOS against an hvt pull-up had a flat DC threshold but carried only picoamperes at its trip at ss and -40 C, so on a 1 ms ramp it released late and never asserted on the way down. A wide hvt PMOS at l = 4 um against two stacked NMOS carries 0.8 nA or more at the trip at every corner.
+
+Detector current at high AVDD
+   Above its trip the two-device stack overtook the pull-up again, the clear asserted at 1.9 V and the stage drew several microamperes. Four long series NMOS cap the stage near 0.9 uA at 1.9 V without touching its nanoampere trip current, and the stage is cut with EN low.
+
+Clear too weak at 0.6 V
+   At ss on a fresh ramp the clear reached only a fraction of AVDD at 0.6 V, because the sense node cannot fall below the stack's diode voltage and the inverter's NMOS beat its lvt pull-up. A longer NMOS (l = 2 um) and a shorter lvt PMOS (l = 0.5 um) let the clear follow AVDD.
+
+No operating point for a long nfet at ss
+   An nfet_01v8 of w = 0.42 um and l = 20 um failed its operating point at ss with every terminal at 0 V, so the detector's long devices are 0.5 um wide.
+
 Comparator
 ----------
 
@@ -147,6 +177,9 @@ Reset test refused by Icarus
 ngspice waiting for ever on a missing Icarus module
    With the compiled module of d_cosim missing, Icarus reported that it could not open the file. ngspice then either ran on with every drive at 0 V or waited without end, which it did in three of five trials of the logic deck, once for over 10 minutes. The bench script now compiles the module into the run folder and stops before ngspice starts if it is missing, and drives at 0 V would fail the truth table. The complete deck ran 20 times with no wait and the same checks.
 
+Flow hung in synthesis
+   On a fresh machine three whole runs stopped in the flow's synthesis (two of ``.ci/run``, one of ``make run``). ABC had written its output and echoed its end marker while Yosys still waited for it, both idle, until they were killed. flow/run exported TMPDIR under its run folder, which undid signoff's own setting of TMPDIR to the system temporary folder, and Yosys's ABC hangs on a long TMPDIR. flow/run now leaves TMPDIR as signoff sets it, and the flow bench has a bound of 5 minutes (``minutes`` in signoff/malsen.toml), a few times its normal run, so a hang fails there and says so.
+
 Verilog-A model
 ---------------
 
@@ -167,3 +200,30 @@ Model flag late on slow ramps
 
 Model's ready latch set early
    The set point of the model's ready latch was placed on the wrong side of the latch's fold, so ready rose once the delay node reached about 0.27 instead of 0.5. With the tt parameters of the model bench, the transient of ``make model-ramps`` also stopped at 1.89 us on a time step too small at BOD. With the sign corrected, BOD on a failing rail rose 2.05 us after EN for a 2.0 us ready delay, and both ramp records ran.
+
+POR_N never released in the model
+   The model's presence check used the 20 mV logic width, but a valid VREF clears 3/16 of AVDD by only 62 mV at 1.8 V, so the delay node settled far below its threshold. The presence check has a 2 mV width and the reset's state node a sharp logistic.
+
+Keywords as node names
+   OpenVAF refuses ``release``, ``wait`` and ``above`` as names, because they are keywords of Verilog-AMS. The model's reset nodes are ``reset_state`` and ``reset_delay``.
+
+Weak tests of the reset extraction
+   A current settling with a long time constant still passed the first settling test, and a record with ``above`` and POR_N swapped still gave the right thresholds, because the rate correction removes any pure delay. The tests now use a 10 % step inside the window, and delay cases at 10 and 40 us with thresholds far enough apart that the wrong one shifts the delay.
+
+Power-on reset
+--------------
+
+Reference resistor coupled up by a fast ramp
+   The first nanoampere reference was an NMOS beta multiplier whose resistor was a stack of 32 triode NMOS with their gates on AVDD. On a 1 us AVDD ramp the gate capacitance of the stack coupled its channel above the gate of the K = 8 device, and the loop fell back to zero current. The reference is now a PMOS beta multiplier whose resistor is a stack of eight triode PMOS with their gates on AVSS, so an AVDD edge moves gate and channel together.
+
+Start-up stuck below the PMOS threshold
+   Two NMOS diodes from bias_p to bias_n, the first start-up, stopped pulling once bias_p was two NMOS thresholds above bias_n, while the pfet_01v8 mirror still had only 0.4 to 0.5 V of gate drive. The reference then crept up over hundreds of microseconds at tt and did not start at ss and -40 C. A 1 pF kick capacitor on bias_p started it, but held the mirrors far above their current for several microseconds after a fast ramp, and the release delay ran well under its 5 us minimum. The kick now reaches bias_p through a diode-connected NMOS and a fifth-size copy of it, the bias devices are a quarter of their first area so the bias settles faster, and the delay capacitor is larger.
+
+Comparators too slow at nanoamperes
+   With 64 um2 input devices, 40 um2 mirror loads and a 17 nA tail, the threshold comparator lagged AVDD by tens of microseconds on the trip ramps, so both thresholds read far apart. The pair is 36 um2 a device, the loads 16 um2 and the tail 34 nA.
+
+Falling threshold under 1.5 V
+   The first hysteresis tap at 17/64 put the falling threshold at 1.506 V nominal, and the comparator's lag on slow ramps took POR_N low only below 1.5 V. The unit above tap16 is split into two half units, and the comparator senses their midpoint (33/128) once above, for a falling threshold near 1.55 V and about 50 mV of hysteresis.
+
+State kept through an AVDD collapse
+   With AVDD at 0 V for 20 us, the delay capacitor, POR_N's 100 fF load and the output logic kept about half a volt, and on the return POR_N rose with AVDD well below 1.5 V at ss. Gate-on-AVDD lvt PMOS discharges emptied the nodes only to about one lvt threshold at ss and -40 C, and an lvt pull-up in the done inverter drew a quarter of a microampere at ff against a delay node held below AVDD by leakage. A capacitor-coupled hold on the rising edge still left POR_N above half of AVDD at ss just above 0.7 V, because the hold node itself starts from the junction clamp after the falling edge. The fix is a peak memory: a capacitor charged to a threshold below AVDD turns on NMOS discharges of the delay and POR_N as soon as AVDD falls below it by another threshold, and keeps them on while AVDD stays down. It has no static current, since its pass device sees a negative gate drive while AVDD is up.

@@ -177,3 +177,113 @@ The landed circuit was reviewed by simulation and by reading its netlists and wa
      - minor
      - VREF must be valid before EN rises, as the datasheet states. Not gated.
      - recorded only
+
+Review of the signed-off circuit and of the plan's change
+----------------------------------------------------------
+
+The circuit that met every row of the specification was reviewed by simulation and by reading, and the plan changed for a quiet DIV node, latch clearing on AVDD collapse and the power-on reset. That change was read once more against ordinary operation, limits, mode changes and the budgets. Cases R31 to R42 are open and name the work that will close them. Figures in the failing-case column are those of the signed-off circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - DIV, a 37.5 to 50 kOhm node, picks AVDD up through the n-wells of the input devices on it: -17.7 dB from AVDD to VOUT at 1 MHz at tt, and a 200 mV AVDD step in 10 ns moves DIV by 113 mV.
+     - serious
+     - Input wells on a quiet copy of AVDD. Open.
+     - open, to be closed by a psrr bench with a row of -40 dB or less at 1 MHz at every corner
+   * - R32
+     - A sag to 1.3 V with 20 ns edges on a failing rail kicks DIV on the recovery edge, and BOD is low for 89 ns at tt and 123 ns at ff.
+     - serious
+     - Same cause as R31. Open. The latch clearing below does not fire in such a sag, which the por bench checks on ready.
+     - open, to be closed by a top-bench sag with 20 ns edges counted in top.errors
+   * - R33
+     - The drawn buffer core has no boundary, no LEF, and pins inside the array.
+     - moderate
+     - Open.
+     - open, to be closed by a LEF and edge pins for every drawn block
+   * - R34
+     - One dummy a side on the input pair, thin and uneven well margins, open tap strips.
+     - moderate
+     - Open.
+     - open, to be closed by the redrawn pair with two dummies a side and tap rings
+   * - R35
+     - The mirror dummies' gates load d1 and cost up to 0.5 deg of phase margin.
+     - minor
+     - Open.
+     - open, to be closed by dummy gates on avss
+   * - R36
+     - The area estimate scales every block by the drawn core's ratio.
+     - minor
+     - Open.
+     - open, to be closed by areas of drawn blocks from their layouts
+   * - R37
+     - The model agrees with the transistors only at DC. Its comparator time constant is typed, and its step and BOD delays are far from the transistors'.
+     - serious
+     - Open.
+     - open, to be closed by model bench figures for a step and a BOD step
+   * - R38
+     - The model had no supply: VOUT 0.373 V at VSENSE 1.0 V with AVDD and EN at 0 V, where the transistors give about 0 V, and no AVDD current.
+     - moderate
+     - An AVDD-valid term gates the model's outputs and a collapse term clears its latches. The model draws its EN-high current, extracted from an idd-like run, and its EN-low current, extracted from the reset alone, both at the corner judged.
+     - model bench at tt, ss and ff (model_agreement), tests of the supply extraction
+   * - R39
+     - The model's output resistance is typed in.
+     - moderate
+     - Open.
+     - open, to be closed by an impedance run of the buffer's block bench
+   * - R40
+     - The 1000-point record shows only the model's arithmetic.
+     - minor
+     - Open.
+     - open, to be closed by an offset fitted against VOUT
+   * - R41
+     - About 45 datasheet figures are typed in from runs that are not kept.
+     - moderate
+     - Open.
+     - open, to be closed by a generator of the datasheet's tables
+   * - R42
+     - The logic bench's comment on Z is wrong, and the bench runs the model on typed defaults.
+     - minor
+     - Open.
+     - open, to be closed by a true comment and a fresh tt card
+   * - R43
+     - The flow hung in synthesis on a fresh machine, because flow/run set TMPDIR under its run folder and Yosys's ABC hangs on a long TMPDIR.
+     - serious
+     - flow/run leaves TMPDIR as signoff sets it, and the flow bench has a bound of 5 minutes.
+     - flow bench in ``signoff run signoff/malsen.toml`` (flow_violations, flow_setup, flow_hold)
+   * - R44
+     - With EN tied to AVDD, VSENSE 0.7 V and AVDD at 0 V for 20 us while the rail recovers to 1.0 V, BOD came back falsely high for 2.5 us at tt and 3.0 us at ss.
+     - serious
+     - A collapse detector in malsen_bias, with no bias, clears ready, the decision latch and the delay capacitor below 0.73 to 0.98 V of AVDD, and a peak memory empties them while AVDD is near 0 V.
+     - por bench collapse case at tt, ss and ff (por_function_tt, por_function)
+   * - R45
+     - A presence check at AVDD/8 lets a late VREF release the reset at 0.265 V, where BOD trips at a 0.53 V rail.
+     - serious
+     - VREF is present above 3/16 of AVDD, a tap of the reset's own string. A low VREF moves the threshold with it, as the datasheet states.
+     - por bench with VREF at 0 V, at 0.1 V and ramping late
+   * - R46
+     - Every AVDD sag to 1.3 V asserts POR_N, and a system whose POR_N resets the logic driving EN loses BOD for the sag, the delay and the wake.
+     - moderate
+     - The datasheet's sequencing says BOD holds through a sag only while EN stays high.
+     - datasheet, Supply and sequencing
+   * - R47
+     - The EN-low limit of 1 uA less 0.18 uA of leakage at ff leaves 0.82 uA, and a reset of 0.5 uA at tt can reach 0.78 uA at ff.
+     - serious
+     - por_current at 0.6 uA at every corner beside por_current_tt at 0.5 uA, a design target of 0.35 uA at tt, and the reset's logic at l of 0.3 um or more.
+     - por bench (por_current_tt, por_current), top bench EN-low current at three corners
+   * - R48
+     - One low-AVDD stage cannot both hold POR_N until the reset's comparators decide and clear MALSEN's latches without firing in a 1.3 V sag.
+     - serious
+     - The latch clearing is a stage of malsen_bias with its own threshold between 0.6 and 1.1 V and a peak memory. POR_N's own hold is separate: a headroom replica, a capacitor-coupled hold on a rising AVDD and a peak-memory discharge of the delay and POR_N.
+     - por bench (ramps, dip, sag judged on ready, collapse)
+   * - R49
+     - A reset rising at 1.70 V and falling at 1.68 V meets the window but cannot release on a 1.7 V supply, and ripple asserts it.
+     - serious
+     - Design targets of 1.65 V rising and 1.63 V falling over 3 sigma. por.errors fails where POR_N is not high after the delay with AVDD at 1.7 V, or falls under 50 mV of ripple on the corner's own supply.
+     - por bench ramps and ripple, por_trip bench with 30 samples at tt, ss and ff (por_rise, por_fall, por_hysteresis)

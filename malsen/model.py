@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from malsen import measure
+from malsen import measure, por
 from malsen.measure import _finite, fit_line
 from malsen.post import _environment, _folder, _moving_runs, _until_next, _vdd, ramp_trips
 from malsen.waves import MeasurementError, column, crossings, interpolate, print_figures, read, window
@@ -22,6 +22,8 @@ LOG_FAILURES = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted
                           r"no such vector|could not find|cannot open", re.IGNORECASE | re.MULTILINE)
 
 RANGES = ("r0", "r1")
+# supply currents are averaged over the last stretch of a hold
+SETTLED_S = 10e-6
 
 
 def string_resistance(vsense, drawn):
@@ -174,6 +176,42 @@ def trips(t, source, div, flag, vdd):
     if rising <= falling:
         raise MeasurementError(f"rising trip {rising:.4f} V is not above the falling one {falling:.4f} V")
     return rising, falling
+
+
+def supply_at_first_rise(t, supply, node, fraction=0.5):
+    """Supply where node first rises through fraction of its value at the end of the record."""
+    t = np.asarray(t, float)
+    supply = np.asarray(supply, float)
+    node = np.asarray(node, float)
+    _finite(t, supply, node)
+    if not len(t) == len(supply) == len(node) or len(t) < 3:
+        raise MeasurementError("a supply ramp needs three or more points of time, supply and node")
+    final = float(node[-1])
+    if final <= 0:
+        raise MeasurementError(f"the node ends at {final:.4g} V, so it never rises")
+    times = crossings(t, node, fraction * final, 1)
+    if not times:
+        raise MeasurementError("the node never rises through its level")
+    return interpolate(t, supply, times[0])
+
+
+def settled_mean(t, v, start, stop, tolerance=0.02):
+    """Time average of v over start to stop, which fails where its two halves differ by more than tolerance."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    _finite(t, v)
+    middle = 0.5 * (start + stop)
+    halves = []
+    for low, high in ((start, middle), (middle, stop)):
+        inside = window(t, low, high)
+        if np.count_nonzero(inside) < 3:
+            raise MeasurementError(f"too few samples between {low:g} and {high:g}")
+        halves.append(float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])))
+    mean = 0.5 * (halves[0] + halves[1])
+    if abs(halves[1] - halves[0]) > tolerance * abs(mean):
+        raise MeasurementError(f"the mean moves from {halves[0]:.4g} to {halves[1]:.4g} between {start:g} and"
+                               f" {stop:g}, so it has not settled")
+    return mean
 
 
 def flag_events(t, flag, level, *nodes):
@@ -336,8 +374,44 @@ def bias_parameters(folder, vdd):
     return {"ready_delay": delay, "avdd_headroom": level}
 
 
+def supply_parameters(folder, vdd):
+    waves = read(folder / "supply.dat")
+    t = column(waves, "time")
+    ready = column(waves, "v(xdut.ready)")
+    if ready[-1] < vdd / 2:
+        raise MeasurementError(f"ready is {ready[-1]:.3g} V at the end of the supply ramp")
+    valid = supply_at_first_rise(t, column(waves, "v(avdd)"), column(waves, "v(vout)"))
+    # the source's branch current flows into its positive node
+    current = settled_mean(t, -column(waves, "i(vdd)"), t[-1] - SETTLED_S, t[-1])
+    return {"avdd_valid": valid, "idd_on": current}
+
+
+def reset_parameters(folder, vdd):
+    waves = read(folder / "por.dat")
+    record = {"t": column(waves, "time"), "avdd": column(waves, "v(avdd)"), "por_n": column(waves, "v(por_n)")}
+    t = record["t"]
+    avdd = record["avdd"]
+    rising, falling = por.trips(t, avdd, column(waves, "v(xpor.above)"), record["por_n"])
+    if rising <= falling:
+        raise MeasurementError(f"rising threshold {rising:.4f} V is not above the falling one {falling:.4f} V")
+    delay = por.release_delay("model", record, rising)
+    if delay is None:
+        raise MeasurementError("POR_N never rises after the fast AVDD rise")
+
+    # quiescent current over the end of the hold before the first ramp down
+    falls = [start for start, _, sign in _moving_runs(t, avdd) if sign < 0]
+    if not falls:
+        raise MeasurementError("AVDD never ramps down")
+    start, stop = falls[0] - SETTLED_S, falls[0]
+    if np.any(np.abs(avdd[window(t, start, stop)] - vdd) > 1e-3):
+        raise MeasurementError(f"AVDD is not at {vdd:g} V before its first ramp down")
+    quiescent = settled_mean(t, -column(waves, "i(vdd)"), start, stop)
+    return {"por_rise": rising, "por_fall": falling, "por_delay": delay, "idd_off": quiescent}
+
+
 MODEL_KEYS = ("r_string", "ratio_half", "ratio_quarter", "c_div", "offset", "gain", "gbw", "pole2",
-              "slew_rate", "vout_min", "vout_max", "trip_rise", "trip_fall", "ready_delay", "avdd_headroom")
+              "slew_rate", "vout_min", "vout_max", "trip_rise", "trip_fall", "ready_delay", "avdd_headroom",
+              "avdd_valid", "idd_on", "idd_off", "por_rise", "por_fall", "por_delay")
 
 # printed figures: model parameter, name, scale
 FIGURES = (
@@ -346,7 +420,9 @@ FIGURES = (
     ("gbw", "gbw_mhz", 1e-6), ("pole2", "pole2_mhz", 1e-6), ("slew_up", "slew_up_v_per_us", 1e-6),
     ("slew_down", "slew_down_v_per_us", 1e-6), ("vout_min", "vout_min_v", 1), ("vout_max", "vout_max_v", 1),
     ("trip_rise", "trip_rise_v", 1), ("trip_fall", "trip_fall_v", 1), ("ready_delay", "ready_delay_us", 1e6),
-    ("avdd_headroom", "avdd_headroom_v", 1),
+    ("avdd_headroom", "avdd_headroom_v", 1), ("avdd_valid", "avdd_valid_v", 1), ("idd_on", "idd_on_ua", 1e6),
+    ("idd_off", "idd_off_ua", 1e6), ("por_rise", "por_rise_v", 1), ("por_fall", "por_fall_v", 1),
+    ("por_delay", "por_delay_us", 1e6),
 )
 
 
@@ -374,13 +450,15 @@ def bench():
     folder = _folder()
     vdd = _vdd()
     write_corner(folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"))
-    for deck in ("div", "ota", "comp", "bias"):
+    for deck in ("div", "ota", "comp", "bias", "supply", "por"):
         run_deck(folder, deck)
     parameters = {}
     parameters.update(divider_parameters(folder))
     parameters.update(buffer_parameters(folder))
     parameters.update(comparator_parameters(folder, vdd))
     parameters.update(bias_parameters(folder, vdd))
+    parameters.update(supply_parameters(folder, vdd))
+    parameters.update(reset_parameters(folder, vdd))
     write_model(folder, {key: parameters[key] for key in MODEL_KEYS})
     run_deck(folder, "agree")
     figures = {"vout_err_mv": agreement(folder) * 1e3}

@@ -95,6 +95,24 @@ def whole_circuit(out):
     fig.savefig(out / "whole_circuit.png", dpi=80)
 
 
+def power_up(out):
+    waves = read(_run("por", "tt") / "por_ramp_100u_en_tied.dat")
+    t = waves["time"] * 1e6
+    fig, axes = plt.subplots(3, 1, figsize=(7, 4.5), sharex=True)
+    axes[0].plot(t, waves["v(avdd)"], label="AVDD = EN")
+    axes[0].plot(t, waves["v(por_n)"], label="POR_N", linestyle="--")
+    axes[1].plot(t, waves["v(vout)"], label="VOUT")
+    axes[2].plot(t, waves["v(bod)"], label="BOD")
+    for axis in axes:
+        axis.legend(loc="upper left", fontsize=7)
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title("100 us AVDD ramp with EN tied to AVDD, VSENSE 1.0 V, RANGE=0, tt")
+    fig.tight_layout()
+    fig.savefig(out / "power_up.png", dpi=80)
+
+
 def transfer(out):
     _both_ranges(out, "transfer.png", "VSENSE source (V)", "VOUT - ideal division (mV)",
                  lambda source, vout, ratio: vout - ratio * source)
@@ -144,7 +162,7 @@ def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else Path("doc/plots")
     pins = Path(argv[2]) if len(argv) > 2 else BUILD / "pins"
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (linearity, step, brownout, whole_circuit, transfer):
+    for plot in (linearity, step, brownout, whole_circuit, power_up, transfer):
         plot(out)
     for plot in (output_impedance, bod_delay):
         plot(out, pins)

@@ -176,6 +176,29 @@ def top(folder):
 
 
 STARTUP_RUNS = ("fast_healthy", "fast_failing", "slow_healthy", "slow_failing")
+POR_DEFINED_AVDD_V = 0.7
+
+
+def por_releases(t, avdd, por_n):
+    """Times POR_N rises through AVDD/2 with AVDD at 0.7 V or more, where its level is defined."""
+    rises = crossings(t, por_n - avdd / 2, 0.0, 1)
+    return [time for time in rises if interpolate(t, avdd, time) >= POR_DEFINED_AVDD_V]
+
+
+def _por_after_wake(run, t, w, por_n, vdd, stop, bod_high_expected):
+    """POR_N's release less the end of the wake from an AVDD ramp.
+
+    The wake is timed from AVDD at 1 V, so a wake finished below the valid supply
+    counts as finished there.
+    """
+    armed = crossings(t, w["avdd"], checks.RECEIVER_AVDD_V, 1)
+    if not armed:
+        raise MeasurementError(f"startup_{run}: AVDD never reaches {checks.RECEIVER_AVDD_V:g} V")
+    wake = checks.wake_time(t, w["vout"], w["bod"], vdd, armed[0], stop, bod_high_expected)
+    releases = por_releases(t, w["avdd"], por_n)
+    if not releases:
+        raise MeasurementError(f"startup_{run}: POR_N never rises")
+    return releases[0] - (armed[0] + wake)
 
 
 def _bod_expected(w, vdd, at):
@@ -187,8 +210,10 @@ def _bod_expected(w, vdd, at):
 def startup(folder):
     vdd = _vdd()
     events = {}
+    por_after_wake = {}
     for run in STARTUP_RUNS:
         w = _top_waves(folder, f"startup_{run}.dat")
+        por_n = column(read(folder / f"startup_{run}.dat"), "v(por_n)")
         t = w["t"]
         powered = crossings(t, w["avdd"], checks.supply_valid(vdd), 1)
         if len(powered) != 1:
@@ -203,8 +228,9 @@ def startup(folder):
             return later[0] - 1e-6 if later else float(t[-1])
 
         stop = stop_after(powered[0])
-        events[f"{run}_avdd"] = checks.ramp_wake_time(
-            t, w["avdd"], w["vout"], w["bod"], vdd, stop, _bod_expected(w, vdd, stop))
+        expected = _bod_expected(w, vdd, stop)
+        events[f"{run}_avdd"] = checks.ramp_wake_time(t, w["avdd"], w["vout"], w["bod"], vdd, stop, expected)
+        por_after_wake[run] = _por_after_wake(run, t, w, por_n, vdd, stop, expected)
         for start in enables:
             stop = stop_after(start)
             events[f"{run}_en_{start * 1e6:.1f}us"] = checks.wake_time(
@@ -213,7 +239,11 @@ def startup(folder):
         print(f"wake {label}: {value * 1e6:.3f} us", file=sys.stderr)
     label, worst = measure.worst(events, "max")
     print(f"worst wake: {label}", file=sys.stderr)
-    return {"wake_us": worst * 1e6}
+    for label, value in por_after_wake.items():
+        print(f"POR_N after the wake {label}: {value * 1e6:.3f} us", file=sys.stderr)
+    label, earliest = measure.worst(por_after_wake, "min")
+    print(f"earliest POR_N against its wake: {label}", file=sys.stderr)
+    return {"wake_us": worst * 1e6, "por_after_wake_us": earliest * 1e6}
 
 
 BENCHES = {"lin": lin, "match": match, "step": step, "bod": bod, "top": top, "startup": startup}

@@ -270,3 +270,181 @@ def test_flag_events_in_time_order():
     assert [edge for _, edge, _ in events] == ["rise", "fall"]
     assert events[0][2][0] == pytest.approx(0.8, abs=1e-3)
     assert events[1][2][0] == pytest.approx(0.82, abs=1e-3)
+
+
+# supply
+
+def _supply_ramp(start_v, final_v, top=1.8):
+    t = np.linspace(0, 140e-6, 7001)
+    supply = np.interp(t, [0, 10e-6, 110e-6, 140e-6], [0, 0, top, top])
+    node = np.where(supply > start_v, final_v, 0.1 * supply)
+    return t, supply, node
+
+
+def test_supply_at_first_rise_of_the_buffer():
+    t, supply, node = _supply_ramp(1.062, 0.5)
+    assert model.supply_at_first_rise(t, supply, node) == pytest.approx(1.062, abs=1e-3)
+
+
+def test_supply_at_first_rise_before_an_overshoot():
+    t, supply, node = _supply_ramp(1.062, 0.5)
+    node = np.where((supply > 1.062) & (supply < 1.15), 0.75, node)
+    assert model.supply_at_first_rise(t, supply, node) == pytest.approx(1.062, abs=1e-3)
+
+
+def test_supply_at_first_rise_of_a_node_that_ends_low_fails():
+    t, supply, node = _supply_ramp(1.062, 0.5)
+    with pytest.raises(MeasurementError):
+        model.supply_at_first_rise(t, supply, np.zeros(len(t)))
+    with pytest.raises(MeasurementError):
+        model.supply_at_first_rise(t, supply, node[::-1] - 0.6)
+
+
+def test_supply_at_first_rise_needs_equal_records():
+    t, supply, node = _supply_ramp(1.062, 0.5)
+    with pytest.raises(MeasurementError):
+        model.supply_at_first_rise(t, supply[:-1], node)
+
+
+def test_settled_mean_weights_by_time():
+    # ten times more steps in the first half pull a plain sample mean to 58.1 uA
+    t = np.concatenate((np.linspace(0, 5e-6, 5001), np.linspace(5.01e-6, 10e-6, 500)))
+    current = np.where(t < 5e-6, 58.0e-6, 59.0e-6)
+    assert model.settled_mean(t, current, 0, 10e-6) == pytest.approx(58.5e-6, rel=1e-4)
+
+
+def test_settled_mean_of_a_negative_current():
+    t = np.linspace(0, 10e-6, 1001)
+    assert model.settled_mean(t, np.full(len(t), -0.35e-6), 0, 10e-6) == pytest.approx(-0.35e-6, rel=1e-9)
+
+
+def test_settled_mean_of_a_moving_current_fails():
+    t = np.linspace(0, 20e-6, 2001)
+    current = 0.35e-6 * (1 + np.exp(-t / 5e-6))
+    with pytest.raises(MeasurementError):
+        model.settled_mean(t, current, 10e-6, 20e-6)
+
+
+def test_settled_mean_outside_the_record_fails():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasurementError):
+        model.settled_mean(t, np.ones(len(t)), 5e-6, 15e-6)
+
+
+def test_supply_parameters(tmp_path):
+    t, supply, vout = _supply_ramp(1.062, 0.5)
+    ready = np.where(supply > 1.3, supply, 0.0)
+    _write(tmp_path / "supply.dat", {"time": t, "v(avdd)": supply, "v(vout)": vout, "v(xdut.ready)": ready,
+                                     "i(vdd)": np.full(len(t), -58.6e-6)})
+    figures = model.supply_parameters(tmp_path, VDD)
+    assert figures["avdd_valid"] == pytest.approx(1.062, abs=1e-3)
+    assert figures["idd_on"] == pytest.approx(58.6e-6, rel=1e-9)
+
+
+def test_supply_parameters_without_ready_fail(tmp_path):
+    t, supply, vout = _supply_ramp(1.062, 0.5)
+    _write(tmp_path / "supply.dat", {"time": t, "v(avdd)": supply, "v(vout)": vout,
+                                     "v(xdut.ready)": np.zeros(len(t)), "i(vdd)": np.full(len(t), -58.6e-6)})
+    with pytest.raises(MeasurementError):
+        model.supply_parameters(tmp_path, VDD)
+
+
+def test_supply_parameters_without_a_record_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.supply_parameters(tmp_path, VDD)
+
+
+# power-on reset
+
+RESET_TIMES_US = [0, 10, 11, 200, 300, 320, 420, 520, 920, 940, 1340, 1360]
+
+
+def _reset_record(rise, fall, delay, decide=2e-6, assert_delay=0.5e-6, low=1.3):
+    """AVDD as the por deck drives it, a decision with static thresholds and a pure delay,
+    and POR_N released delay after the decision and asserted assert_delay after it falls."""
+    step = 50e-9
+    t = np.arange(0, 1360e-6 + step / 2, step)
+    levels = [0, 0, VDD, VDD, low, low, VDD, VDD, low, low, VDD, VDD]
+    avdd = np.interp(t, np.array(RESET_TIMES_US) * 1e-6, levels)
+    state = np.zeros(len(t), bool)
+    high = False
+    for i, value in enumerate(avdd):
+        if not high and value > rise:
+            high = True
+        elif high and value < fall:
+            high = False
+        state[i] = high
+    decided = np.concatenate((np.zeros(int(round(decide / step)), bool), state))[:len(t)]
+    released = np.zeros(len(t), bool)
+    since = None
+    lag = int(round(assert_delay / step))
+    for i in range(len(t)):
+        if decided[i]:
+            since = t[i] if since is None else since
+        elif i >= lag and not decided[i - lag]:
+            since = None
+        released[i] = since is not None and t[i] - since >= delay and decided[max(i - lag, 0)]
+    current = -0.35e-6 * (1 + np.exp(-np.maximum(t - 11e-6, 0) / 5e-6))
+    return {"time": t, "v(avdd)": avdd, "v(xpor.above)": np.where(decided, avdd, 0.0),
+            "v(por_n)": np.where(released, avdd, 0.0), "i(vdd)": current}
+
+
+def test_reset_parameters(tmp_path):
+    _write(tmp_path / "por.dat", _reset_record(1.60, 1.55, 20e-6))
+    figures = model.reset_parameters(tmp_path, VDD)
+    assert figures["por_rise"] == pytest.approx(1.60, abs=1e-3)
+    assert figures["por_fall"] == pytest.approx(1.55, abs=1e-3)
+    # the fast rise crosses 1.6 V at 10.889 us, and the decision follows 2 us later
+    assert figures["por_delay"] == pytest.approx(22e-6, abs=0.06e-6)
+    assert figures["idd_off"] == pytest.approx(0.35e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("delay", [10e-6, 40e-6])
+def test_reset_delay_counts_from_the_rising_threshold(tmp_path, delay):
+    # the fast rise passes 1.4 V 0.17 us before 1.7 V
+    _write(tmp_path / "por.dat", _reset_record(1.70, 1.40, delay))
+    figures = model.reset_parameters(tmp_path, VDD)
+    assert figures["por_delay"] == pytest.approx(delay + 2e-6, abs=0.06e-6)
+    assert (figures["por_rise"], figures["por_fall"]) == (pytest.approx(1.70, abs=1e-3), pytest.approx(1.40, abs=1e-3))
+
+
+def test_reset_current_at_another_supply_fails(tmp_path):
+    _write(tmp_path / "por.dat", _reset_record(1.60, 1.55, 20e-6))
+    with pytest.raises(MeasurementError):
+        model.reset_parameters(tmp_path, 1.9)
+
+
+def test_reset_current_still_moving_fails(tmp_path):
+    record = _reset_record(1.60, 1.55, 20e-6)
+    record["i(vdd)"] = -0.35e-6 * np.where(record["time"] > 196e-6, 1.1, 1.0)
+    _write(tmp_path / "por.dat", record)
+    with pytest.raises(MeasurementError):
+        model.reset_parameters(tmp_path, VDD)
+
+
+def test_reset_parameters_of_a_reset_that_never_releases_fail(tmp_path):
+    record = _reset_record(1.60, 1.55, 20e-6)
+    record["v(por_n)"] = np.zeros(len(record["time"]))
+    _write(tmp_path / "por.dat", record)
+    with pytest.raises(MeasurementError):
+        model.reset_parameters(tmp_path, VDD)
+
+
+def test_reset_parameters_without_a_record_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.reset_parameters(tmp_path, VDD)
+
+
+def test_reset_parameters_of_a_garbled_record_fail(tmp_path):
+    (tmp_path / "por.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(MeasurementError):
+        model.reset_parameters(tmp_path, VDD)
+
+
+def test_supply_figures_in_microamperes():
+    parameters = {key: 1.0 for key, _, _ in model.FIGURES}
+    parameters.update(idd_on=58.6e-6, idd_off=0.35e-6, por_delay=22e-6)
+    figures = model.figures_of(parameters)
+    assert figures["idd_on_ua"] == pytest.approx(58.6)
+    assert figures["idd_off_ua"] == pytest.approx(0.35)
+    assert figures["por_delay_us"] == pytest.approx(22.0)

@@ -165,10 +165,11 @@ def test_main_fails_without_a_run_folder(monkeypatch, capsys):
     assert post.main(["post", "nothing"]) == 2
 
 
-def _startup_files(folder, en_flag_delay, slow_flag=None):
+def _startup_files(folder, en_flag_delay, slow_flag=None, por_delays=None):
     """Ideal startup records: VOUT settles with 0.1 us from its enable, and BOD rises
     en_flag_delay after an EN wake on a failing rail; slow_flag adds a BOD pulse on
-    the slow healthy ramp between two AVDD levels."""
+    the slow healthy ramp between two AVDD levels. POR_N rises 20 us after AVDD
+    passes 1.6 V, or after the run's own delay in por_delays."""
     us = 1e-6
     for run in ("fast_healthy", "fast_failing", "slow_healthy", "slow_failing"):
         fast = run.startswith("fast")
@@ -190,9 +191,12 @@ def _startup_files(folder, en_flag_delay, slow_flag=None):
         bod = np.where(running & (tap < 0.4) & ~late, avdd, 0.0)
         if slow_flag and run == "slow_healthy":
             bod = np.where((avdd > slow_flag[0]) & (avdd < slow_flag[1]), avdd, bod)
+        release = ramp * 1.6 / VDD + (por_delays or {}).get(run, 20 * us)
+        por_n = np.where(t >= release, avdd, 0.0)
         _write(folder / f"startup_{run}.dat", {
             "time": t, "v(avdd)": avdd, "v(en)": en, "v(range)": np.zeros(len(t)), "v(source)": vsense,
-            "v(vsense)": vsense, "v(xdut.div)": tap, "v(vout)": vout, "v(bod)": bod, "i(vdd)": np.zeros(len(t))})
+            "v(vsense)": vsense, "v(xdut.div)": tap, "v(vout)": vout, "v(bod)": bod, "v(por_n)": por_n,
+            "i(vdd)": np.zeros(len(t))})
 
 
 def test_startup_takes_the_late_flag_of_an_en_wake(run_folder):
@@ -209,4 +213,25 @@ def test_startup_needs_every_run(run_folder):
     _startup_files(run_folder, en_flag_delay=3e-6)
     (run_folder / "startup_slow_failing.dat").unlink()
     with pytest.raises(MeasurementError):
+        post.startup(run_folder)
+
+
+@pytest.mark.parametrize("early", ["fast_healthy", "fast_failing"])
+def test_startup_takes_the_earliest_por_release_against_its_wake(run_folder, capsys, early):
+    # the wake ends as AVDD passes 1 V, at 55.6 us on the 100 us ramp, and AVDD passes 1.6 V at 88.9 us
+    late = "fast_failing" if early == "fast_healthy" else "fast_healthy"
+    _startup_files(run_folder, en_flag_delay=3e-6, por_delays={early: 5e-6, late: 30e-6})
+    figures = post.startup(run_folder)
+    assert figures["por_after_wake_us"] == pytest.approx(100 * 0.6 / VDD + 5.0, abs=0.05)
+    assert f"earliest POR_N against its wake: {early}" in capsys.readouterr().err
+
+
+def test_startup_needs_por_n(run_folder):
+    _startup_files(run_folder, en_flag_delay=3e-6)
+    path = run_folder / "startup_fast_failing.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [i for i, name in enumerate(names) if name != "v(por_n)"]
+    path.write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match="por_n"):
         post.startup(run_folder)

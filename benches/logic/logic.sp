@@ -28,10 +28,11 @@ aout [en_a_d en_b_d sel_half_d sel_half_b_d sel_quarter_d sel_quarter_b_d]
 * an unknown drive sits at mid-supply, where every check fails
 .model drive_bridge dac_bridge out_low=0 out_high={avdd} out_undef={avdd/2} t_rise=1n t_fall=1n
 
-Nmonitor avdd 0 vsense vref en_a sel_quarter vout bod malsen_model
+Nmonitor avdd 0 vsense vref en_a sel_quarter vout bod por_n malsen_model
 .model malsen_model malsen
 cload vout 0 2p
 cbod bod 0 100f
+cpor por_n 0 100f
 
 .option num_threads=1
 .control

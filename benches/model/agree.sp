@@ -12,16 +12,18 @@ vsense_src source 0 1.0
 * transistors, driven as in the lin bench
 rref vref_src vref 1k
 rsense source vsense 1k
-xdut avdd 0 vsense vref en range vout bod malsen
+xdut avdd 0 vsense vref en range vout bod por_n malsen
 cload vout 0 2p
 cbod bod 0 100f
+cpor por_n 0 100f
 
 * model, driven alike
 rref_model vref_src vref_model 1k
 rsense_model source vsense_model 1k
-Nmonitor avdd 0 vsense_model vref_model en range vout_model bod_model malsen_model
+Nmonitor avdd 0 vsense_model vref_model en range vout_model bod_model por_n_model malsen_model
 cload_model vout_model 0 2p
 cbod_model bod_model 0 100f
+cpor_model por_n_model 0 100f
 
 .option num_threads=1
 .control

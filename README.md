@@ -1,6 +1,6 @@
 # MALSEN
 
-MALSEN is a two-range supply-sense monitor for SKY130, built at transistor level. An inference accelerator's power manager uses it to watch a DVFS core rail (VSENSE). MALSEN divides the rail by 2 or by 4 and buffers the divided node (DIV) into the 2 pF sampling capacitor of an on-die SAR ADC. It raises BOD when DIV falls below a 0.4 V reference. There is no trim, so every figure below is taken before trim.
+MALSEN is a two-range supply-sense monitor for SKY130, built at transistor level. An inference accelerator's power manager uses it to watch a DVFS core rail (VSENSE). MALSEN divides the rail by 2 or by 4 and buffers the divided node (DIV) into the 2 pF sampling capacitor of an on-die SAR ADC. It raises BOD when DIV falls below a 0.4 V reference. A power-on reset on the same reference holds POR_N low until AVDD has passed 4 x VREF (1.60 V) and a release delay has run. There is no trim, so every figure below is taken before trim.
 
 ```
  VSENSE --+-- Ru x 8, one unbroken res_high_po string --+-- AVSS        malsen_div
@@ -19,9 +19,17 @@ MALSEN is a two-range supply-sense monitor for SKY130, built at transistor level
      |--> ib_ota, ib_comp
      +--> held, ready --> malsen_flag --> BOD
  EN, RANGE --> malsen_ctrl (sky130_fd_sc_hd cells) --> range gates, enables
+
+ AVDD --+-- Ru x 64, res_high_po --+-- AVSS        malsen_por (always on)
+        |  tap 12/64  16/64  33/128 |
+        |     |         +--+--+     |
+ VREF --+--> presence   threshold comparator --> and --> release delay --> POR_N
+                        (hysteresis tap)          ^
+ nanoampere PMOS beta multiplier, headroom        |
+ replica at VREF, low-AVDD hold, collapse discharge
 ```
 
-The range gates connect a tap of one string to MOS gates only, so the ratio is set by resistor matching and the gates add no ratio error or nonlinearity. The gate that RANGE selects stays closed with EN low, so DIV always holds its tap, and the string stays connected. The comparator senses DIV itself, so the buffer's offset stays out of the trip point. BOD is released only by ready, a latch that is set once a delay has run with the comparator's headroom present (a replica of its tail and input device at VREF) and is cleared only by EN low. Through an AVDD sag BOD holds its last state. The buffer core is drawn (layout/malsen_ota.py, 3951.6 um2). The datasheet (doc/datasheet.rst) gives ports, operation and curves.
+The range gates connect a tap of one string to MOS gates only, so the ratio is set by resistor matching and the gates add no ratio error or nonlinearity. The gate that RANGE selects stays closed with EN low, so DIV always holds its tap, and the string stays connected. The comparator senses DIV itself, so the buffer's offset stays out of the trip point. BOD is released only by ready, a latch that is set once a delay has run with the comparator's headroom present (a replica of its tail and input device at VREF) and is cleared only by EN low. Through an AVDD sag BOD holds its last state, and a collapse detector with no bias clears ready and the decision latch whenever AVDD falls below about 0.9 V, so no state survives an AVDD collapse. The power-on reset compares AVDD/4 from a string of its own with VREF, checks that VREF is above 3/16 of AVDD, and runs from a self-started nanoampere reference whatever EN is, for 0.3 uA. The buffer core is drawn (layout/malsen_ota.py, 3951.6 um2). The datasheet (doc/datasheet.rst) gives ports, operation and curves.
 
 ## Results
 
