@@ -83,7 +83,7 @@ xm2g bias_n bias_p ns avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 
 xm2h bias_n bias_p ns avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3 bias_p bias_n avss avss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4 bias_n bias_n avss avss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode, every nmos sink below copies it
-xmr1 avdd avss rs1 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 4.5 MOhm in all, deep triode
+xmr1 avdd avss rs1 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 5 to 6.5 MOhm in all over the corners, deep triode
 xmr2 rs1 avss rs2 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmr3 rs2 avss rs3 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmr4 rs3 avss rs4 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,7 +96,7 @@ xmr8 rs7 avss ns avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.12
 * An avdd edge drives kick_c through the capacitor, and xmkp passes a fifth of the
 * edge current out of bias_p. The loop gain of eight at low current does the rest.
 * The diodes pull bias_p toward bias_n while the loop is off. Running, bias_p sits
-* 0.34 to 0.7 V above bias_n, below two nmos thresholds, so they carry no current.
+* 0.08 to 0.73 V above bias_n, below two nmos thresholds, so they carry no current.
 xckick avdd kick_c sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, 180 pA of edge current on a 10 ms ramp
 xmkd kick_c kick_c avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkp bias_p kick_c avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a fifth of the edge current
@@ -104,7 +104,7 @@ xms1 bias_p bias_p kick avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 a
 xms2 kick kick bias_n avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold comparator, above is high while the sensed tap is above vref
-xmtra tail_r bias_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two repeats of m1, 34 nA tail
+xmtra tail_r bias_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two repeats of m1, 35 nA tail
 xmtrb tail_r bias_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmira d_r vref tail_r avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 36 um2, 2.6 mV sigma for the pair
 xmirb o_r sense tail_r avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -126,7 +126,7 @@ xmg33n tap33 above sense avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.121
 xmg33p tap33 above_b sense avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * presence comparator, present is high while vref is above tap12
-xmtva tail_v bias_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two repeats of m1, 34 nA tail
+xmtva tail_v bias_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two repeats of m1, 35 nA tail
 xmtvb tail_v bias_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmiva d_v tap12 tail_v avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 36 um2, 2.6 mV sigma for the pair
 xmivb o_v vref tail_v avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -166,9 +166,10 @@ xmk6 ok_b room_ok avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 
 xmds dsrc bias_p avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdw delay ok_b dsrc avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdc delay ok_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdelay delay avss sky130_fd_pr__cap_mim_m3_1 w=13 l=13  $ 0.35 pF, 12 to 21 us over the corners
+xcdelay delay avss sky130_fd_pr__cap_mim_m3_1 w=13 l=13  $ 0.35 pF, 17 to 21 us after a fast ramp over the corners
 xmd1p done_b delay avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd1n done_b delay avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdf delay done_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ snaps the delay node up once done_b falls, so the inverter draws no current for long
 
 * low-avdd hold
 * Charge kept through an avdd collapse comes back as a release on the next edge.

@@ -3,7 +3,7 @@ MALSEN datasheet
 
 MALSEN is a two-range supply-sense monitor for SKY130. It divides a rail of 0.5 to 1.2 V by 2, or a rail of 1.0 to 2.0 V by 4, with one unbroken string of eight 25 kOhm res_high_po units. The divided node DIV (0.25 to 0.6 V) is buffered by a two-stage Miller OTA into VOUT, which drives the 2 pF sampling capacitor of a SAR ADC. A hysteresis comparator on DIV raises BOD when DIV falls below the 0.4 V reference, which is a rail of 0.8 V in range 0 and 1.6 V in range 1. There is no trim, and every figure is taken before trim.
 
-The blocks are the divider with its range gates (malsen_div), a beta-multiplier current reference with a ready latch (malsen_bias), the buffer (malsen_ota), the comparator (malsen_comp), the flag driver (malsen_flag) and a decode of sky130_fd_sc_hd cells (malsen_ctrl). The buffer core is drawn, and the other blocks exist as schematics.
+The blocks are the divider with its range gates (malsen_div), a beta-multiplier current reference with a ready latch and a collapse detector (malsen_bias), the buffer (malsen_ota), the comparator (malsen_comp), the flag driver (malsen_flag), the power-on reset (malsen_por) and a decode of sky130_fd_sc_hd cells (malsen_ctrl). The buffer core is drawn, and the other blocks exist as schematics.
 
 Every figure comes from an ngspice simulation with the PDK's combined models and names its run. Runs of ``signoff run signoff/malsen.toml`` simulate the extracted netlist of the drawn buffer core (capacitance extracted by Magic) with every other block from its schematic. Runs with ``--schematic`` (``make mismatch``) and runs of benches/design.toml (``make pins``, ``make unpowered``, ``make avdd-sweep``) are schematic throughout, with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high resistors and capacitors) and ff (1.9 V, 125 C, low resistors and capacitors). Figures from the Verilog-A model are marked as such.
 
@@ -22,7 +22,7 @@ Ports
    * - AVDD
      - supply
      - 1.7 to 1.9 V
-     - 58.7 uA at tt with EN high, under 0.2 uA with EN low
+     - 59.5 uA at tt with EN high, under 0.6 uA with EN low (the power-on reset included)
      - analog and logic supply
    * - AVSS
      - ground
@@ -59,8 +59,13 @@ Ports
      - AVDD logic
      - 100 fF, 1.3 to 2.4 kOhm
      - high while DIV is below the trip and the bias is ready, low with EN low
+   * - POR_N
+     - output
+     - AVDD logic
+     - 100 fF
+     - low while AVDD is below the power-on threshold and for the release delay after it, whatever EN is
 
-An ngspice deck instantiates the top cell with the port order ``avdd avss vsense vref en range vout bod``.
+An ngspice deck instantiates the top cell with the port order ``avdd avss vsense vref en range vout bod por_n``.
 
 Operation
 ---------
@@ -70,6 +75,10 @@ The decode closes the range gate that RANGE selects, whatever EN is, so exactly 
 With EN high the current reference starts through a start-up leg that conducts only while EN is high. A replica of the comparator's tail and input device, biased at VREF, reports headroom once AVDD leaves the comparator room to decide and the bias runs near its nominal current. While headroom is present a delay capacitor charges, and once it has run out ready is set. ready is a latch and only EN low clears it. BOD is the comparator output, passed through a latch that is open while the delay has run and headroom is present, ANDed with ready. If AVDD sags below the headroom level after ready, BOD holds its last state, and it follows the comparator again only after headroom has returned and the delay has run once more. The comparator output is held low while it has no bias, so the flag never pulses at enable or during an AVDD ramp on a healthy rail.
 
 With EN low the reference, buffer and comparator carry no current, VOUT is pulled to AVSS, ready is cleared and BOD is low. The string stays connected and draws VSENSE over its resistance from the rail, because an open string would lift every tap to VSENSE.
+
+A collapse detector in malsen_bias, which needs no bias, clears ready, the decision latch and the delay capacitor whenever AVDD is below about 0.9 V, and a peak memory empties them while AVDD is near 0 V. After an AVDD collapse BOD therefore starts from the cleared state and waits for the delay, like at power-up. A sag that stays above the detector's threshold, such as one to 1.3 V, keeps BOD's last state.
+
+The power-on reset runs whatever EN is. A string of its own divides AVDD, and its threshold comparator asserts above once the 16/64 tap passes VREF, so the rising threshold is 4 x VREF. Once above, the comparator senses the 33/128 tap instead, which puts the falling threshold about 3 % lower. A second comparator checks that VREF is above the 12/64 tap (3/16 of AVDD), and a replica of a comparator's tail and input device at VREF checks that the comparators have headroom. POR_N rises a release delay after all three hold, and falls at once when any of them fails. A self-started nanoampere reference biases the block, and a low-AVDD hold and a peak-memory discharge keep POR_N low through an AVDD collapse and its return.
 
 Transfer and accuracy
 ---------------------
@@ -116,7 +125,7 @@ VOUT follows the ideal division of the VSENSE pin, VSENSE/2 in range 0 and VSENS
      - -6.14 to 6.54
      - ``make mismatch``, schematic
    * - buffer offset, mean -3 sigma to +3 sigma, 30 samples (mV)
-     - -5.08 to 4.91
+     - -4.54 to 5.83
      -
      -
      - ``signoff run signoff/malsen.toml``, extracted core
@@ -133,7 +142,7 @@ VOUT follows the ideal division of the VSENSE pin, VSENSE/2 in range 0 and VSENS
    * - largest difference of VOUT between the model and the transistors, both ranges (mV)
      - 0.0072
      - 0.0028
-     - 0.0217
+     - 0.0555
      - ``signoff run signoff/malsen.toml``, model bench, model against the extracted core
 
 The total error is VOUT minus the ideal division of the VSENSE pin, worked out for each mismatch sample from its own ratio error and offset at both ends of each range (0.5 and 1.2 V, 1.0 and 2.0 V), and the table gives the worse end. The offset is read at VOUT 0.4 V in range 0 and serves both ranges, because the buffer sees the same span of DIV in each. The offset dominates, so the total error is nearly the same in both ranges. The model takes its parameters from block runs at each corner (the model bench) and holds VOUT within the table's difference of the transistors over both ranges. Its string and buffer are linear by construction, so its 1000-point sweep (doc/model_linearity.txt) shows only the simulator's floor, and the linearity of the circuit is the lin bench's. On 1 ms VSENSE ramps with the tt parameters, the model raises BOD at VSENSE 0.7812 V and clears it at 0.8176 V in range 0, and at 1.5625 V and 1.6352 V in range 1, which is DIV 0.3906 V and 0.4088 V in both (``make model-ramps``, doc/model_ramps.txt).
@@ -166,9 +175,9 @@ Dynamic characteristics
      - 123
      - ``make pins``, schematic
    * - wake from EN rising to a settled VOUT and a valid BOD, worst event (us)
-     - 2.04
-     - 2.60
-     - 1.62
+     - 2.06
+     - 2.62
+     - 1.57
      - ``signoff run signoff/malsen.toml``, startup bench, extracted core
    * - wake from AVDD crossing 1.7 V, ramps of 100 us and 10 ms with EN tied to AVDD (us)
      - 0
@@ -186,7 +195,7 @@ Dynamic characteristics
      - 55.1
      - ``signoff run signoff/malsen.toml``, extracted core
 
-The RANGE change is timed from the RANGE edge (2 ns) at its 50 % point, with VSENSE at 1.2 V through 1 kOhm and 2 pF on VOUT. On an AVDD ramp VOUT and BOD are already valid when AVDD crosses 1.7 V. After EN rises VOUT runs past its settled value by 61, 105 and 48 mV at tt, ss and ff (top.enable_overshoot_mv of the top bench in ``signoff run signoff/malsen.toml``), and settles within the wake time above.
+The RANGE change is timed from the RANGE edge (2 ns) at its 50 % point, with VSENSE at 1.2 V through 1 kOhm and 2 pF on VOUT. On an AVDD ramp VOUT and BOD are already valid when AVDD crosses 1.7 V. After EN rises VOUT runs past its settled value by 61, 108 and 47 mV at tt, ss and ff (top.enable_overshoot_mv of the top bench in ``signoff run signoff/malsen.toml``), and settles within the wake time above.
 
 Brown-out detector
 ------------------
@@ -273,6 +282,60 @@ The rail trips follow from the DIV trips and the ratio. Taking the 3 sigma bound
 
 A source resistance in front of VSENSE raises each trip, as seen at the source, by the loading of the transfer above (0.50 % for 1 kOhm at tt).
 
+Power-on reset
+--------------
+
+POR_N is low while AVDD is below the rising threshold and for the release delay after it. With VREF at 0.4 V the rising threshold is 1.60 V and the falling threshold 1.55 V. Both follow VREF (4 x VREF and 3.88 x VREF), so a VREF that is present but low lowers them with it. A VREF below 3/16 of AVDD (0.319 V at 1.7 V, 0.356 V at 1.9 V) holds POR_N low at every AVDD, and POR_N rises only after VREF has passed that level and the delay has run. A dip below the falling threshold for 2 us or more asserts POR_N for at least the release delay, while 50 mV peak to peak of ripple on a supply of 1.7 V or more does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - rising threshold, nominal devices (V)
+     - 1.6005
+     - 1.6000
+     - 1.6010
+     - por bench, schematic
+   * - rising threshold, mean minus and plus 3 sigma of 30 samples (V)
+     - 1.569 to 1.638
+     - 1.567 to 1.640
+     - 1.570 to 1.637
+     - por_trip bench, schematic
+   * - falling threshold, mean plus 3 sigma of 30 samples (V)
+     - 1.585
+     - 1.586
+     - 1.583
+     - por_trip bench, schematic
+   * - hysteresis, least of 30 samples (mV)
+     - 51.5
+     - 51.4
+     - 51.7
+     - por_trip bench, schematic
+   * - release delay after the rising threshold, 1 us AVDD ramp (us)
+     - 18.0
+     - 20.6
+     - 16.9
+     - por bench, schematic
+   * - supply current of the reset alone (uA)
+     - 0.318
+     - 0.259
+     - 0.391
+     - por bench, schematic
+   * - failed checks of the por bench
+     - 0
+     - 0
+     - 0
+     - por bench, schematic
+
+The figures come from ``signoff run signoff/malsen.toml``. The thresholds are read on AVDD ramps of 0.9 and 0.25 mV/us each way and corrected to zero ramp rate, the rising one where the threshold comparator decides and the falling one where POR_N falls. The por bench ramps AVDD from 0 V over 1 us, 100 us and 10 ms with EN low and with EN tied to AVDD, dips it to 1.3 V for 2 us, ripples it by 50 mV peak to peak at 1 MHz on the corner's own supply, collapses it to 0 V for 20 us while the rail recovers, and holds VREF at 0 V, at 0.1 V and ramping from 0 to 0.4 V over 100 us from 50 us after AVDD. Its checks are that POR_N stays below 0.2 V from AVDD of 0.7 V up to 1.5 V on the ramps, that it is never above half of AVDD below 1.5 V once 2 us have passed since AVDD was last at 1.5 V, that it is high with AVDD at 1.7 V or above 50 us after the rising threshold, that it never falls under the ripple, and that BOD is never high on a healthy rail after the collapse. POR_N is defined from AVDD of 0.7 V.
+
+The reset draws its current whatever EN is, and the whole circuit's AVDD current with EN low includes it. The release delay comes from a nanoampere current into a capacitor, and on slow AVDD ramps the comparators' own lag adds to it.
+
 Pin characteristics
 -------------------
 
@@ -341,7 +404,7 @@ Supply and sequencing
      - ff
      - Run
    * - AVDD current, EN high (uA)
-     - 58.7
+     - 59.5
      -
      -
      - ``signoff run signoff/malsen.toml``, idd bench, extracted core
@@ -349,12 +412,17 @@ Supply and sequencing
      - 58.7
      - 42.4
      - 84.8
-     - ``make pins``, schematic
-   * - AVDD current, EN low (nA)
+     - ``make pins``, schematic, before the collapse detector was added
+   * - AVDD current, EN low, without the power-on reset (nA)
      - 0.48
      - 0.13
      - 184
-     - ``make pins``, schematic
+     - ``make pins``, schematic, before the reset was added
+   * - AVDD current of the power-on reset, whatever EN is (uA)
+     - 0.318
+     - 0.259
+     - 0.391
+     - ``signoff run signoff/malsen.toml``, por bench, schematic
    * - VSENSE load, string resistance at 0.8 V (kOhm)
      - 199.7
      - 220.0
@@ -371,20 +439,22 @@ Supply and sequencing
      - 15.0
      - ``make unpowered``, schematic
 
-The junction temperature range is -40 to 125 C. The top bench of ``signoff run signoff/malsen.toml`` also checks that the AVDD current with EN low stays under 1 uA at every corner.
+The junction temperature range is -40 to 125 C. The top bench of ``signoff run signoff/malsen.toml`` also checks that the AVDD current with EN low, the power-on reset included, stays under 1 uA at every corner. The collapse detector draws about 0.5 uA at tt with EN high and nothing with EN low.
 
 EN may be tied to AVDD. The startup bench ramps AVDD with EN tied to it over 100 us and 10 ms, on a healthy and on a failing rail, and VOUT and BOD are valid when AVDD crosses 1.7 V at tt, ss and ff.
 
 An EN-low pulse clears ready and restarts the delay. Every pulse tried, down to 3 ns between the 50 % points of 2 ns edges, cleared ready and woke with VOUT settled and no BOD pulse on a healthy rail, at tt, ss and ff (``make pins``, schematic). After the 3 ns pulse ready returned 1.98, 2.54 and 1.47 us after EN at tt, ss and ff, against 2.02, 2.61 and 1.36 us at the first enable of the same run, so the delay runs in full again. Shorter pulses were not tried.
 
-VREF must be valid before EN rises. With VREF still at 0.1 V the headroom replica needs 0.3 V less AVDD and reads headroom too early, and the comparator then holds BOD low on a failing rail. This is not gated in the circuit.
+VREF must still be valid before EN rises. With VREF still at 0.1 V the headroom replica needs 0.3 V less AVDD and reads headroom too early, and the comparator then holds BOD low on a failing rail. This is not gated in the circuit. POR_N itself waits for VREF, so a system that raises EN only after POR_N is high meets this rule.
+
+BOD holds its state through an AVDD sag only while EN stays high. Every sag to 1.3 V asserts POR_N, so a system whose POR_N resets the logic that drives EN clears ready in the sag and loses the flag for the sag, the release delay and the wake. POR_N high with EN tied to AVDD means that BOD and VOUT are valid, because the release delay is longer than the wake. On the startup bench's AVDD ramps POR_N rises 35.7, 31.3 and 40.1 us after the wake is complete at tt, ss and ff (startup.por_after_wake_us of ``signoff run signoff/malsen.toml``, extracted core).
 
 VSENSE may be present before AVDD. With AVDD held at 0 V the junctions of the range-gate PMOS conduct from the tap into AVDD, as the table above gives for a 2.0 V rail. The monitor itself needs no protection for this case, but a power-on reset on AVDD sees the current.
 
 Verilog-A model
 ---------------
 
-model/malsen.va is a behavioural view of the top cell for OpenVAF, with the same ports. ``make model`` compiles it into build/model/malsen.osdi, which ngspice loads with ``pre_osdi``, and its instances take the prefix N (``Nmonitor avdd avss vsense vref en range vout bod malsen_model`` with ``.model malsen_model malsen``). The string is its input resistance and two tap ratios behind a Thevenin source, the buffer is its offset and a two-pole response with output limits and a slew-rate limit, and the comparator is a state node with positive feedback whose folds sit on the two trips. ready is a delay node charged while EN is high and AVDD is above the headroom level, followed by a latch that only EN low clears. Every default is the tt figure below, so the model runs without a card.
+model/malsen.va is a behavioural view of the top cell for OpenVAF, with the same ports. ``make model`` compiles it into build/model/malsen.osdi, which ngspice loads with ``pre_osdi``, and its instances take the prefix N (``Nmonitor avdd avss vsense vref en range vout bod por_n malsen_model`` with ``.model malsen_model malsen``). The string is its input resistance and two tap ratios behind a Thevenin source, the buffer is its offset and a two-pole response with output limits and a slew-rate limit, and the comparator is a state node with positive feedback whose folds sit on the two trips. ready is a delay node charged while EN is high and AVDD is above the headroom level, followed by a latch that only EN low clears. Below avdd_clear the model reads EN and RANGE as low, clears ready and the decision latch and holds POR_N low, and below avdd_valid it drives no VOUT, so with AVDD at 0 V its outputs sit near 0 V as the transistors' do. It draws idd_on from AVDD with EN high and idd_off, the reset's own current, always. The reset is a state node with hysteresis between por_rise and por_fall, both scaled by VREF over 0.4 V, a presence check at 3/16 of AVDD and a delay node of por_delay. Every default is the tt figure below, so the model runs without a card.
 
 The model bench extracts the parameters at each corner from block runs through the sign-off netlists (``signoff run signoff/malsen.toml``, the buffer as its extracted core, the other blocks from their schematics) and writes them as a card (model.inc) in its run folder.
 
@@ -443,7 +513,7 @@ The model bench extracts the parameters at each corner from block runs through t
      - 0.4090, 0.3906
      - malsen_comp
    * - ready_delay (us)
-     - 2.00
+     - 1.99
      - 2.60
      - 1.36
      - malsen_bias
@@ -452,13 +522,38 @@ The model bench extracts the parameters at each corner from block runs through t
      - 1.35
      - 1.06
      - malsen_bias
+   * - avdd_valid, AVDD where VOUT first rises (V)
+     - 1.06
+     - 1.18
+     - 0.90
+     - top cell on a 100 us AVDD ramp
+   * - idd_on, AVDD current with EN high (uA)
+     - 59.5
+     - 43.0
+     - 85.9
+     - top cell on a 100 us AVDD ramp
+   * - idd_off, the reset's current (uA)
+     - 0.318
+     - 0.260
+     - 0.391
+     - malsen_por
+   * - por_rise, por_fall (V)
+     - 1.6004, 1.5481
+     - 1.5999, 1.5475
+     - 1.6010, 1.5486
+     - malsen_por
+   * - por_delay (us)
+     - 18.1
+     - 20.6
+     - 17.3
+     - malsen_por
 
-The trips are those of the comparator with nominal devices, read on the model bench's own ramps, so they differ by a few tenths of a millivolt from the bod bench's mismatch means. pole2 is the second pole of a two-pole fit to the loop gain, which lumps the mirror doublet and the zero of Rz. The comparator's time constant (20 ns) is fixed in the model and not extracted.
+The trips are those of the comparator with nominal devices, read on the model bench's own ramps, so they differ by a few tenths of a millivolt from the bod bench's mismatch means. pole2 is the second pole of a two-pole fit to the loop gain, which lumps the mirror doublet and the zero of Rz. The comparator's time constant (20 ns) is fixed in the model and not extracted, and so are avdd_clear (0.85 V, inside the 0.6 to 1.1 V window of the collapse detector) and the reset comparator's lag, which on the transistors adds several microseconds to the release on slow ramps.
 
 Area
 ----
 
-The drawn buffer core is 62.6 um by 63.2 um, 3951.6 um2 (malsen_ota.area_um2 from ``signoff run signoff/malsen_ota.toml``). The other blocks are estimates. Each is the sum of w times l over its kit devices in the schematic, scaled by 2.83, the ratio of the drawn core's area to its own device sum. The decode is the sum of its cells' Liberty areas. Routing between the blocks is not included. The figures come from ``make area`` (doc/area.txt).
+The drawn buffer core is 62.6 um by 63.2 um, 3951.6 um2 (malsen_ota.area_um2 from ``signoff run signoff/malsen_ota.toml``). The other blocks are estimates. Each is the sum of w times l over its kit devices in the schematic, scaled by 2.83, the ratio of the drawn core's area to its own device sum. The decode is the sum of its cells' Liberty areas. Routing between the blocks is not included. The scale is that of a transistor layout, so it overstates the resistor strings of malsen_div and malsen_por, which a drawing packs more densely. The reset's string of 64 res_high_po units at w = 0.35 um holds 3136 um2 of device area, the price of 0.2 uA through 9 MOhm; a ratio of matched MOS devices would take less area at the cost of the threshold's accuracy. The figures come from ``make area`` (doc/area.txt).
 
 .. list-table::
    :header-rows: 1
@@ -476,8 +571,8 @@ The drawn buffer core is 62.6 um by 63.2 um, 3951.6 um2 (malsen_ota.area_um2 fro
      - 13963
      - estimate
    * - malsen_bias
-     - 1365
-     - 3857
+     - 1525
+     - 4311
      - estimate
    * - malsen_comp
      - 399
@@ -487,13 +582,17 @@ The drawn buffer core is 62.6 um by 63.2 um, 3951.6 um2 (malsen_ota.area_um2 fro
      - 3.6
      - 10
      - estimate
+   * - malsen_por
+     - 4397
+     - 12426
+     - estimate
    * - malsen_ctrl
      - 22.5
      - 23
      - Liberty cell areas
    * - total
-     - 8128
-     - 22931
+     - 12686
+     - 35811
      - estimate
 
 Views
@@ -507,7 +606,7 @@ Views
      - Made by
    * - schematic SPICE, one block a file, and the top cell malsen
      - cells/\*.spice
-     - hand-written
+     - written directly as SPICE netlists
    * - decode RTL and its cell netlist
      - rtl/malsen_ctrl.sv, rtl/malsen_ctrl.spice
      - ``make rtl``
@@ -521,7 +620,7 @@ Views
      - model/malsen.va
      - ``make model``
 
-An ngspice deck that instantiates MALSEN includes the kit's models and standard cells, the block schematics and the top cell. The kit's ``libs.tech/combined/spinit`` goes beside the deck as ``.spiceinit``, and the deck runs from the repository's root. The deck below, with the PDK's path in place of PDK_ROOT, gave VOUT = 0.4976 V and BOD low at tt.
+An ngspice deck that instantiates MALSEN includes the kit's models and standard cells, the block schematics and the top cell. The kit's ``libs.tech/combined/spinit`` goes beside the deck as ``.spiceinit``, and the deck runs from the repository's root. The deck below, with the PDK's path in place of PDK_ROOT, gave VOUT = 0.4976 V, BOD low and POR_N high at tt.
 
 .. code-block:: text
 
@@ -533,6 +632,7 @@ An ngspice deck that instantiates MALSEN includes the kit's models and standard 
    .include cells/malsen_ota.spice
    .include cells/malsen_comp.spice
    .include cells/malsen_flag.spice
+   .include cells/malsen_por.spice
    .include cells/malsen.spice
 
    vavdd avdd 0 1.8
@@ -541,14 +641,15 @@ An ngspice deck that instantiates MALSEN includes the kit's models and standard 
    vvref vref 0 0.4
    vrail rail 0 1.0
    rsource rail vsense 1k
-   xmalsen avdd 0 vsense vref en range vout bod malsen
+   xmalsen avdd 0 vsense vref en range vout bod por_n malsen
    csample vout 0 2p
    cflag bod 0 100f
+   creset por_n 0 100f
 
    .option num_threads=1
    .control
-   tran 10n 20u
-   print v(vout)[length(v(vout))-1] v(bod)[length(v(bod))-1]
+   tran 10n 40u
+   print v(vout)[length(v(vout))-1] v(bod)[length(v(bod))-1] v(por_n)[length(v(por_n))-1]
    .endc
    .end
 
@@ -584,6 +685,10 @@ Curves
 .. figure:: plots/whole_circuit.png
 
    The whole circuit at tt through the top bench: AVDD ramp with EN high, EN low and high, brown-out in both ranges, a RANGE change, two AVDD sags to 1.3 V on a failing and a healthy rail, and EN low. Generated by ``make plots`` from the top bench (extracted core).
+
+.. figure:: plots/power_up.png
+
+   A 100 us AVDD ramp with EN tied to AVDD on a healthy rail in range 0 at tt: POR_N rises after VOUT has settled and with BOD low. Generated by ``make plots`` from the por bench (extracted core).
 
 .. figure:: plots/malsen_ota_layout.png
 

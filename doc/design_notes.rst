@@ -42,6 +42,9 @@ A dip found twice
 POR_N judged on a falling edge
    The check of POR_N high with AVDD below 1.5 V first applied at once on a falling AVDD, which asks the reset to assert within the 100 ns and 0.5 us edges of the dip and collapse cases. A dip shorter than 2 us need not assert POR_N, so POR_N may now lag AVDD by 2 us after it was last at 1.5 V or above. A test checks that a 1.5 us lag passes and a 3 us lag fails.
 
+A planted reset fault read as no value
+   With the presence comparator's inputs swapped the reset never releases, and the first por post stopped with an error where the falling threshold on POR_N, the release delay and the lone reset's current could not be read. signoff then counted the row as not measured instead of failed, so the fault was not caught. The post now counts each of those as a failed check and leaves the figure out, and tests cover a reset that never releases on the trip ramps, on the delay ramp and alone.
+
 Divider and range gates
 -----------------------
 
@@ -227,3 +230,6 @@ Falling threshold under 1.5 V
 
 State kept through an AVDD collapse
    With AVDD at 0 V for 20 us, the delay capacitor, POR_N's 100 fF load and the output logic kept about half a volt, and on the return POR_N rose with AVDD well below 1.5 V at ss. Gate-on-AVDD lvt PMOS discharges emptied the nodes only to about one lvt threshold at ss and -40 C, and an lvt pull-up in the done inverter drew a quarter of a microampere at ff against a delay node held below AVDD by leakage. A capacitor-coupled hold on the rising edge still left POR_N above half of AVDD at ss just above 0.7 V, because the hold node itself starts from the junction clamp after the falling edge. The fix is a peak memory: a capacitor charged to a threshold below AVDD turns on NMOS discharges of the delay and POR_N as soon as AVDD falls below it by another threshold, and keeps them on while AVDD stays down. It has no static current, since its pass device sees a negative gate drive while AVDD is up.
+
+Release drawing current at ss and 125 C
+   At the crossing of ss with 125 C and 1.7 V, the top bench found 1.9 uA of AVDD current with EN low (``make crossings``). The reset's delay node rises through the done inverter's threshold at nanoamperes, and that inverter, with its lvt pull-up, drew 1.6 uA for the microseconds of the crossing, which fell inside the top bench's EN-low window. A weak PMOS fed back from done_b now snaps the delay node to AVDD once the inverter starts to switch, and the same bench then found no failed check.

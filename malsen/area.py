@@ -11,7 +11,7 @@ KIT_DEVICE = re.compile(r"\b(sky130_fd_pr__\w+)\b")
 CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)\b")
 SIZE = re.compile(r"\b([wl])\s*=\s*(\{\w+\}|[0-9.]+(?:[eE][-+]?\d+)?)")
 DEFAULT = re.compile(r"\b(\w+)\s*=\s*([0-9.]+(?:[eE][-+]?\d+)?)")
-BLOCKS = ("malsen_div", "malsen_bias", "malsen_comp", "malsen_flag")
+BLOCKS = ("malsen_div", "malsen_bias", "malsen_comp", "malsen_flag", "malsen_por")
 DRAWN = "malsen_ota"
 
 

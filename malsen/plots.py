@@ -103,6 +103,7 @@ def power_up(out):
     axes[0].plot(t, waves["v(por_n)"], label="POR_N", linestyle="--")
     axes[1].plot(t, waves["v(vout)"], label="VOUT")
     axes[2].plot(t, waves["v(bod)"], label="BOD")
+    axes[2].set_ylim(-0.1, 2.0)
     for axis in axes:
         axis.legend(loc="upper left", fontsize=7)
         axis.set_ylabel("V")

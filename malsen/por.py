@@ -87,19 +87,22 @@ def _ramps(t, avdd):
     return runs
 
 
-def trips(t, avdd, above, por_n):
-    """Rising threshold where the comparator decides and falling threshold where POR_N is
-    asserted again, each corrected to zero rate from two ramp rates."""
+def _trip(t, avdd, flag, direction):
+    """Threshold where flag follows AVDD on its ramps in one direction, corrected to zero
+    rate from two ramp rates."""
     runs = [run for run in _ramps(t, avdd) if np.interp(run[0], t, avdd) > TRIP_FLOOR_V]
     if sorted(sign for _, _, sign in runs) != [-1, -1, 1, 1]:
         raise MeasurementError(f"{len(runs)} AVDD ramps above {TRIP_FLOOR_V:g} V, expected two up and two down")
-    readings = {1: [], -1: []}
-    for start, end, sign, stop in post._until_next(runs, t):
-        flag = above if sign > 0 else por_n
-        readings[sign].append(measure.trip(t, flag - avdd / 2, avdd, 0.0, sign, start, stop, (start, end)))
-    rising, _ = measure.rate_corrected(*readings[1])
-    falling, _ = measure.rate_corrected(*readings[-1])
-    return rising, falling
+    readings = [measure.trip(t, flag - avdd / 2, avdd, 0.0, sign, start, stop, (start, end))
+                for start, end, sign, stop in post._until_next(runs, t) if sign == direction]
+    threshold, _ = measure.rate_corrected(*readings)
+    return threshold
+
+
+def trips(t, avdd, above, por_n):
+    """Rising threshold where the comparator decides and falling threshold where POR_N is
+    asserted again, each corrected to zero rate from two ramp rates."""
+    return _trip(t, avdd, above, 1), _trip(t, avdd, por_n, -1)
 
 
 def release_delay(name, w, rise):
@@ -283,7 +286,8 @@ def failed_checks(records, vdd, rise):
 
 
 def supply_current(waves, vdd):
-    """Mean supply current of the reset alone over the end of its record, after its release."""
+    """Mean supply current of the reset alone over the end of its record, after its release,
+    or None where it has not released by then."""
     t = column(waves, "time")
     avdd = column(waves, "v(avdd_alone)")
     por_n = column(waves, "v(por_n_alone)")
@@ -293,24 +297,38 @@ def supply_current(waves, vdd):
     if np.any(np.abs(avdd[inside] - vdd) > 1e-3):
         raise MeasurementError("the lone reset's supply is not at the corner's own over the current window")
     if np.any(por_n[inside] <= avdd[inside] / 2):
-        raise MeasurementError("the lone reset has not released before the current window")
+        return None
     return float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
 def por(folder):
+    """Failed checks and figures of the por bench. A reset that never releases on the trip
+    ramps, on the delay ramp or alone has no falling threshold, delay or current to print,
+    and counts a failed check for it instead."""
     vdd = post._vdd()
     records = {name: _record(folder, name) for name in RECORDS}
+    iq = supply_current(read(folder / "por_iq.dat"), vdd)
     trip = records["trip"]
-    rise, fall = trips(trip["t"], trip["avdd"], trip["above"], trip["por_n"])
+    rise = _trip(trip["t"], trip["avdd"], trip["above"], 1)
     lines = failed_checks(records, vdd, rise)
-    for line in lines:
-        print(f"failed check: {line}", file=sys.stderr)
+    figures = {"rise_v": rise}
+    try:
+        fall = _trip(trip["t"], trip["avdd"], trip["por_n"], -1)
+        figures.update(fall_v=fall, hyst_mv=(rise - fall) * 1e3)
+    except MeasurementError as error:
+        lines.append(f"trip: no falling threshold on POR_N ({error})")
     delay = release_delay(DELAY_RAMP, records[DELAY_RAMP], rise)
     if delay is None:
-        raise MeasurementError(f"por_{DELAY_RAMP}: POR_N never rises")
-    iq = supply_current(read(folder / "por_iq.dat"), vdd)
-    return {"errors": len(lines), "rise_v": rise, "fall_v": fall, "hyst_mv": (rise - fall) * 1e3,
-            "delay_us": delay * 1e6, "iq_ua": iq * 1e6}
+        lines.append(f"{DELAY_RAMP}: POR_N never released, so there is no delay")
+    else:
+        figures["delay_us"] = delay * 1e6
+    if iq is None:
+        lines.append("iq: the lone reset has not released before the current window")
+    else:
+        figures["iq_ua"] = iq * 1e6
+    for line in lines:
+        print(f"failed check: {line}", file=sys.stderr)
+    return {"errors": len(lines), **figures}
 
 
 def trip(folder):

@@ -154,12 +154,13 @@ def bod(folder):
     return {"mid_v": midpoint, "hyst_mv": hysteresis * 1e3, "rise_v": rising, "fall_v": falling}
 
 
-def _top_waves(folder, name):
+def _top_waves(folder, name, extra=None):
     waves = read(folder / name)
     names = {
         "t": "time", "avdd": "v(avdd)", "en": "v(en)", "range": "v(range)", "source": "v(source)",
         "vsense": "v(vsense)", "div": "v(xdut.div)", "vout": "v(vout)", "bod": "v(bod)", "idd": "i(vdd)",
     }
+    names.update(extra or {})
     result = {key: column(waves, label) for key, label in names.items()}
     # the supply's branch current flows into its positive node
     result["idd"] = -result["idd"]
@@ -185,7 +186,7 @@ def por_releases(t, avdd, por_n):
     return [time for time in rises if interpolate(t, avdd, time) >= POR_DEFINED_AVDD_V]
 
 
-def _por_after_wake(run, t, w, por_n, vdd, stop, bod_high_expected):
+def _por_after_wake(run, t, w, vdd, stop, bod_high_expected):
     """POR_N's release less the end of the wake from an AVDD ramp.
 
     The wake is timed from AVDD at 1 V, so a wake finished below the valid supply
@@ -195,7 +196,7 @@ def _por_after_wake(run, t, w, por_n, vdd, stop, bod_high_expected):
     if not armed:
         raise MeasurementError(f"startup_{run}: AVDD never reaches {checks.RECEIVER_AVDD_V:g} V")
     wake = checks.wake_time(t, w["vout"], w["bod"], vdd, armed[0], stop, bod_high_expected)
-    releases = por_releases(t, w["avdd"], por_n)
+    releases = por_releases(t, w["avdd"], w["por_n"])
     if not releases:
         raise MeasurementError(f"startup_{run}: POR_N never rises")
     return releases[0] - (armed[0] + wake)
@@ -212,8 +213,7 @@ def startup(folder):
     events = {}
     por_after_wake = {}
     for run in STARTUP_RUNS:
-        w = _top_waves(folder, f"startup_{run}.dat")
-        por_n = column(read(folder / f"startup_{run}.dat"), "v(por_n)")
+        w = _top_waves(folder, f"startup_{run}.dat", {"por_n": "v(por_n)"})
         t = w["t"]
         powered = crossings(t, w["avdd"], checks.supply_valid(vdd), 1)
         if len(powered) != 1:
@@ -230,7 +230,7 @@ def startup(folder):
         stop = stop_after(powered[0])
         expected = _bod_expected(w, vdd, stop)
         events[f"{run}_avdd"] = checks.ramp_wake_time(t, w["avdd"], w["vout"], w["bod"], vdd, stop, expected)
-        por_after_wake[run] = _por_after_wake(run, t, w, por_n, vdd, stop, expected)
+        por_after_wake[run] = _por_after_wake(run, t, w, vdd, stop, expected)
         for start in enables:
             stop = stop_after(start)
             events[f"{run}_en_{start * 1e6:.1f}us"] = checks.wake_time(

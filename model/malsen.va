@@ -31,7 +31,7 @@ module malsen(avdd, avss, vsense, vref, en, range, vout, bod, por_n);
     parameter real comp_tau = 20.0e-9 from (0:inf);
 
     // ready and flag
-    parameter real ready_delay = 2.003e-6 from (0:inf);
+    parameter real ready_delay = 1.992e-6 from (0:inf);
     parameter real avdd_headroom = 1.23 from (0:inf);
     parameter real r_bod = 1.0e3 from (0:inf);
     parameter real logic_width = 0.02 from (0:inf);
@@ -40,13 +40,13 @@ module malsen(avdd, avss, vsense, vref, en, range, vout, bod, por_n);
     parameter real avdd_valid = 1.059 from (0:inf);
     // typed at the middle of the collapse detector's 0.6 to 1.1 V window
     parameter real avdd_clear = 0.85 from (0:inf);
-    parameter real idd_on = 58.99e-6 from [0:inf);
-    parameter real idd_off = 0.320e-6 from [0:inf);
+    parameter real idd_on = 59.48e-6 from [0:inf);
+    parameter real idd_off = 0.318e-6 from [0:inf);
 
     // power-on reset, thresholds on avdd with vref at vref_trips
-    parameter real por_rise = 1.6080 from (0:inf);
-    parameter real por_fall = 1.4964 from (0:inf);
-    parameter real por_delay = 10.35e-6 from (0:inf);
+    parameter real por_rise = 1.6004 from (0:inf);
+    parameter real por_fall = 1.5481 from (0:inf);
+    parameter real por_delay = 18.13e-6 from (0:inf);
     parameter real por_presence = 0.1875 from (0:1);
 
     // state nodes are voltages across a unit conductance

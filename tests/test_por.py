@@ -329,9 +329,16 @@ def test_reset_current_is_read_in_microamperes(run_folder, current):
     assert por.por(run_folder)["iq_ua"] == pytest.approx(current * 1e6, rel=1e-6)
 
 
-def test_reset_current_needs_a_released_reset(run_folder):
+def test_reset_current_needs_a_released_reset(run_folder, capsys):
     _write(run_folder / "por_iq.dat", _iq(released_at=220 * US))
-    with pytest.raises(MeasurementError, match="not released"):
+    figures = por.por(run_folder)
+    assert "iq: the lone reset has not released" in capsys.readouterr().err
+    assert figures["errors"] == 1 and "iq_ua" not in figures
+
+
+def test_a_missing_current_record_fails(run_folder):
+    (run_folder / "por_iq.dat").unlink()
+    with pytest.raises(MeasurementError):
         por.por(run_folder)
 
 
@@ -356,3 +363,22 @@ def test_main_usage(monkeypatch):
     assert por.main(["por", "nothing"]) == 2
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert por.main(["por", "trip"]) == 1
+
+
+def test_a_reset_that_never_releases_on_the_trip_ramps_counts_failed_checks(run_folder, healthy, capsys):
+    _replace(run_folder, healthy, "trip", lambda c: c.update({"v(por_n)": np.zeros(len(c["time"]))}))
+    figures = por.por(run_folder)
+    err = capsys.readouterr().err
+    assert "trip: no falling threshold on POR_N" in err
+    assert "fall_v" not in figures and "hyst_mv" not in figures
+    assert figures["rise_v"] == pytest.approx(RISE, abs=0.3e-3)
+    assert figures["errors"] >= 2
+
+
+def test_a_reset_that_never_releases_on_the_delay_ramp_counts_a_failed_check(run_folder, healthy, capsys):
+    _replace(run_folder, healthy, por.DELAY_RAMP, lambda c: c.update({"v(por_n)": np.zeros(len(c["time"]))}))
+    figures = por.por(run_folder)
+    err = capsys.readouterr().err
+    assert f"{por.DELAY_RAMP}: POR_N never released" in err
+    assert "delay_us" not in figures
+    assert figures["errors"] >= 2

@@ -33,7 +33,7 @@ The range gates connect a tap of one string to MOS gates only, so the ratio is s
 
 ## Results
 
-Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ngspice with the PDK's combined models at tt (1.8 V, 27 C), ss (1.7 V, -40 C, high resistors and capacitors) and ff (1.9 V, 125 C, low resistors and capacitors). The buffer is the extracted netlist of the drawn core (capacitance extracted by Magic), and every other block is simulated from its schematic. Mismatch rows use 30 fixed seeds at each corner they name, and give mean minus and plus 3 sigma. A row set at tt alone has no ss or ff figure.
+Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ngspice with the PDK's combined models at tt (1.8 V, 27 C), ss (1.7 V, -40 C, high resistors and capacitors) and ff (1.9 V, 125 C, low resistors and capacitors). The buffer is the extracted netlist of the drawn core (capacitance extracted by Magic), and every other block is simulated from its schematic. Mismatch rows use 30 fixed seeds at each corner they name, and give mean minus and plus 3 sigma. A row set at tt alone has no ss or ff figure. The power-on reset's rows other than its failed checks are the project's own, from the architecture's table for the reset.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -41,21 +41,27 @@ Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ng
 | linearity, RANGE=1 (mV) | 1 max | 0.0030 | 0.0017 | 0.0110 | extracted OTA core |
 | ratio error, RANGE=0 (%) | +/-0.5 | -0.080 to 0.093 | -0.080 to 0.093 | -0.080 to 0.093 | schematic |
 | ratio error, RANGE=1 (%) | +/-0.5 | -0.139 to 0.157 | -0.139 to 0.156 | -0.139 to 0.157 | schematic |
-| buffer offset (mV) | +/-7.5 at tt | -5.08 to 4.91 | | | extracted OTA core |
+| buffer offset (mV) | +/-7.5 at tt | -4.54 to 5.83 | | | extracted OTA core |
 | phase margin, 2 pF, VOUT 0.25 to 0.6 V (deg) | 55 min | 68.9 | 72.0 | 63.8 | extracted OTA core |
 | settling of 100 mV steps at both ends of both ranges to 1 mV (ns) | 500 max | 166 | 215 | 130 | extracted OTA core |
-| BOD midpoint (V) | 0.388 to 0.412 | 0.396 to 0.404 | 0.396 to 0.404 | 0.396 to 0.404 | schematic |
-| BOD hysteresis, least of 30 samples (mV) | above 0 | 15.4 | 13.3 | 16.2 | schematic |
-| AVDD current, EN high (uA) | 170 max at tt | 58.7 | | | extracted OTA core |
+| BOD midpoint (V) | 0.388 to 0.412 | 0.395 to 0.405 | 0.395 to 0.405 | 0.395 to 0.404 | schematic |
+| BOD hysteresis, least of 30 samples (mV) | above 0 | 15.0 | 12.9 | 15.8 | schematic |
+| AVDD current, EN high (uA) | 170 max at tt | 59.5 | | | extracted OTA core |
 | output noise, 1 kHz to 1 MHz, estimated from .noise (uVrms) | 100 max (stretch) | 49.6 | 44.6 | 55.1 | extracted OTA core |
 | whole-circuit failed checks | 0 | 0 | 0 | 0 | extracted OTA core |
-| wake from AVDD or EN, 100 us and 10 ms ramps (us) | 20 max | 2.04 | 2.60 | 1.62 | extracted OTA core |
-| model VOUT against the transistors, both ranges (mV) | 1.5 max | 0.0072 | 0.0028 | 0.0217 | model against extracted OTA core |
+| wake from AVDD or EN, 100 us and 10 ms ramps (us) | 20 max | 2.06 | 2.62 | 1.57 | extracted OTA core |
+| model VOUT against the transistors, both ranges (mV) | 1.5 max | 0.0072 | 0.0028 | 0.0555 | model against extracted OTA core |
+| power-on reset failed checks | 0 | 0 | 0 | 0 | schematic, extracted OTA core |
+| power-on reset rising threshold, 30 samples (V) | 1.50 to 1.70 | 1.569 to 1.638 | 1.567 to 1.640 | 1.570 to 1.637 | schematic |
+| power-on reset falling threshold, mean plus 3 sigma (V) | 1.63 max | 1.585 | 1.586 | 1.583 | schematic |
+| power-on reset hysteresis, least of 30 samples (mV) | 20 to 150 | 51.5 | 51.4 | 51.7 | schematic |
+| power-on reset release delay, 1 us AVDD ramp (us) | 5 to 50 | 18.0 | 20.6 | 16.9 | schematic |
+| power-on reset supply current (uA) | 0.5 max at tt, 0.6 max | 0.318 | 0.259 | 0.391 | schematic |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | Icarus with the model |
 | flow violations | 0 | 0 | | | routed decode |
 | flow setup and hold slack, worst of slow and fast Liberty (ns) | 0 min | 3.36, 0.459 | | | routed decode |
 
-`signoff run signoff/malsen_ota.toml` judges the drawn core alone as a unity-gain buffer with 2 pF, fed by the real bias block and divider, after DRC (KLayout deck and Magic's full rules) and LVS: 68.9, 72.0 and 63.8 deg at tt, ss and ff, and it ends in SIGNOFF PASS. `signoff run signoff/malsen.toml` ends in SIGNOFF PASS, and catches its four planted faults: a narrow Miller capacitor in the layout script (phase margin), a weak comparator load (hysteresis), a range-gate PMOS body tied to AVSS (model agreement) and a select of the wrong polarity in the decode (logic bench). The core's configuration catches a fifth, a missing via on the capacitor's bottom plate, by LVS. signoff/pending, which CI prints, holds only the power-on reset, which is later work. Only a run that ends in SIGNOFF PASS is signed off.
+`signoff run signoff/malsen_ota.toml` judges the drawn core alone as a unity-gain buffer with 2 pF, fed by the real bias block and divider, after DRC (KLayout deck and Magic's full rules) and LVS: 68.9, 72.0 and 63.8 deg at tt, ss and ff, and it ends in SIGNOFF PASS. `signoff run signoff/malsen.toml` ends in {verdict}, and catches its five planted faults: a narrow Miller capacitor in the layout script (phase margin), a weak comparator load (hysteresis), a range-gate PMOS body tied to AVSS (model agreement), a select of the wrong polarity in the decode (logic bench) and the reset's presence comparator with its inputs swapped (reset function at tt). The core's configuration catches a sixth, a missing via on the capacitor's bottom plate, by LVS. signoff/pending, which CI prints, holds the parts of the plan that are later work: the drawn comparator and divider with their configurations, the supply-rejection row, the top bench's sag with 20 ns edges and the model's timing figures. Only a run that ends in SIGNOFF PASS is signed off.
 
 ## Commands
 
@@ -77,7 +83,7 @@ The project needs `signoff`, the sign-off command installed on these machines, a
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit per block, and malsen.spice, the top level |
+| cells/ | one subcircuit per block, and malsen.spice, the top level |
 | layout/ | the klayout.db script of the drawn buffer core and its plot |
 | rtl/ | malsen_ctrl.sv, the script that maps it to cells, and the generated cell netlist |
 | model/ | malsen.va, the Verilog-A model for OpenVAF |
