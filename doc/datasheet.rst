@@ -142,7 +142,7 @@ VOUT follows the ideal division of the VSENSE pin, VSENSE/2 in range 0 and VSENS
    * - largest difference of VOUT between the model and the transistors, both ranges (mV)
      - 0.0072
      - 0.0028
-     - 0.0555
+     - 0.0217
      - ``signoff run signoff/malsen.toml``, model bench, model against the extracted core
 
 The total error is VOUT minus the ideal division of the VSENSE pin, worked out for each mismatch sample from its own ratio error and offset at both ends of each range (0.5 and 1.2 V, 1.0 and 2.0 V), and the table gives the worse end. The offset is read at VOUT 0.4 V in range 0 and serves both ranges, because the buffer sees the same span of DIV in each. The offset dominates, so the total error is nearly the same in both ranges. The model takes its parameters from block runs at each corner (the model bench) and holds VOUT within the table's difference of the transistors over both ranges. Its string and buffer are linear by construction, so its 1000-point sweep (doc/model_linearity.txt) shows only the simulator's floor, and the linearity of the circuit is the lin bench's. On 1 ms VSENSE ramps with the tt parameters, the model raises BOD at VSENSE 0.7812 V and clears it at 0.8176 V in range 0, and at 1.5625 V and 1.6352 V in range 1, which is DIV 0.3906 V and 0.4088 V in both (``make model-ramps``, doc/model_ramps.txt).

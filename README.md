@@ -50,7 +50,7 @@ Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ng
 | output noise, 1 kHz to 1 MHz, estimated from .noise (uVrms) | 100 max (stretch) | 49.6 | 44.6 | 55.1 | extracted OTA core |
 | whole-circuit failed checks | 0 | 0 | 0 | 0 | extracted OTA core |
 | wake from AVDD or EN, 100 us and 10 ms ramps (us) | 20 max | 2.06 | 2.62 | 1.57 | extracted OTA core |
-| model VOUT against the transistors, both ranges (mV) | 1.5 max | 0.0072 | 0.0028 | 0.0555 | model against extracted OTA core |
+| model VOUT against the transistors, both ranges (mV) | 1.5 max | 0.0072 | 0.0028 | 0.0217 | model against extracted OTA core |
 | power-on reset failed checks | 0 | 0 | 0 | 0 | schematic, extracted OTA core |
 | power-on reset rising threshold, 30 samples (V) | 1.50 to 1.70 | 1.569 to 1.638 | 1.567 to 1.640 | 1.570 to 1.637 | schematic |
 | power-on reset falling threshold, mean plus 3 sigma (V) | 1.63 max | 1.585 | 1.586 | 1.583 | schematic |
