@@ -87,14 +87,19 @@ def _ramps(t, avdd):
     return runs
 
 
-def _trip(t, avdd, flag, direction):
-    """Threshold where flag follows AVDD on its ramps in one direction, corrected to zero
-    rate from two ramp rates."""
+def _trip_ramps(t, avdd):
+    """The four trip ramps above the floor, each with the time the next one starts."""
     runs = [run for run in _ramps(t, avdd) if np.interp(run[0], t, avdd) > TRIP_FLOOR_V]
     if sorted(sign for _, _, sign in runs) != [-1, -1, 1, 1]:
         raise MeasurementError(f"{len(runs)} AVDD ramps above {TRIP_FLOOR_V:g} V, expected two up and two down")
+    return post._until_next(runs, t)
+
+
+def _trip(t, avdd, ramps, flag, direction):
+    """Threshold where flag follows AVDD on the ramps in one direction, corrected to zero
+    rate from their two rates."""
     readings = [measure.trip(t, flag - avdd / 2, avdd, 0.0, sign, start, stop, (start, end))
-                for start, end, sign, stop in post._until_next(runs, t) if sign == direction]
+                for start, end, sign, stop in ramps if sign == direction]
     threshold, _ = measure.rate_corrected(*readings)
     return threshold
 
@@ -102,7 +107,8 @@ def _trip(t, avdd, flag, direction):
 def trips(t, avdd, above, por_n):
     """Rising threshold where the comparator decides and falling threshold where POR_N is
     asserted again, each corrected to zero rate from two ramp rates."""
-    return _trip(t, avdd, above, 1), _trip(t, avdd, por_n, -1)
+    ramps = _trip_ramps(t, avdd)
+    return _trip(t, avdd, ramps, above, 1), _trip(t, avdd, ramps, por_n, -1)
 
 
 def release_delay(name, w, rise):
@@ -309,11 +315,12 @@ def por(folder):
     records = {name: _record(folder, name) for name in RECORDS}
     iq = supply_current(read(folder / "por_iq.dat"), vdd)
     trip = records["trip"]
-    rise = _trip(trip["t"], trip["avdd"], trip["above"], 1)
+    ramps = _trip_ramps(trip["t"], trip["avdd"])
+    rise = _trip(trip["t"], trip["avdd"], ramps, trip["above"], 1)
     lines = failed_checks(records, vdd, rise)
     figures = {"rise_v": rise}
     try:
-        fall = _trip(trip["t"], trip["avdd"], trip["por_n"], -1)
+        fall = _trip(trip["t"], trip["avdd"], ramps, trip["por_n"], -1)
         figures.update(fall_v=fall, hyst_mv=(rise - fall) * 1e3)
     except MeasurementError as error:
         lines.append(f"trip: no falling threshold on POR_N ({error})")
