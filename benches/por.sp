@@ -1,4 +1,4 @@
-malsen power-on reset in the whole circuit: AVDD ramps, dip, sag, ripple, collapse, missing or late VREF and trip ramps
+malsen power-on reset in the whole circuit: AVDD ramps, dips, sag, ripple, collapses, missing or late VREF and trip ramps
 .include cells/malsen.spice
 .param tramp=1u vtop={vdd} en_tied=0 ripple=0 rail=1.0 rail_after=1.0 tmove=1
 .param tdip=1 dip_fall=100n dip_hold=2u dip_rise=100n dip_low=1.3
@@ -63,14 +63,19 @@ tran 10n 171u 0 50n
 wrdata por_ramp_100u_en_low.dat $waves
 
 * a 1 us step keeps the 10 ms ramps short, and ngspice still cuts the step at
-* the ramp's corners
+* the ramp's corners. At 125 C the bias block took some 200k newton iterations
+* with avdd below 0.4 V at the default vntol of 1 uV, and 10 uV cuts the ramp
+* from about 200 to 30 s while the release moves by 1.5 us. reset restores the
+* deck's options, so the looser vntol holds for these two runs alone.
 alterparam tramp=10m
 reset
+option vntol=1e-5
 tran 100n 10.07m 0 1u
 wrdata por_ramp_10m_en_low.dat $waves
 
 alterparam en_tied=1
 reset
+option vntol=1e-5
 tran 100n 10.07m 0 1u
 wrdata por_ramp_10m_en_tied.dat $waves
 
@@ -146,5 +151,104 @@ alterparam trip_on=1
 reset
 tran 100n 3.76m 0 200n
 wrdata por_trip.dat $waves
+
+* falling threshold of this run, read as the post reads it: where por_n falls
+* through avdd/2 on each falling ramp, corrected to zero rate from the two slopes
+let por_margin = v(por_n) - v(avdd)/2
+meas tran fall_fast_t when por_margin=0 fall=1 from=30u
+meas tran fall_slow_t when por_margin=0 fall=2 from=30u
+meas tran fall_fast_v find v(avdd) at=$&fall_fast_t
+meas tran fall_slow_v find v(avdd) at=$&fall_slow_t
+let fast_early = fall_fast_t - 10u
+let fast_late = fall_fast_t + 10u
+let slow_early = fall_slow_t - 10u
+let slow_late = fall_slow_t + 10u
+meas tran fast_before find v(avdd) at=$&fast_early
+meas tran fast_after find v(avdd) at=$&fast_late
+meas tran slow_before find v(avdd) at=$&slow_early
+meas tran slow_after find v(avdd) at=$&slow_late
+let fast_slope = (fast_after - fast_before)/20u
+let slow_slope = (slow_after - slow_before)/20u
+let lag = (fall_fast_v - fall_slow_v)/(fast_slope - slow_slope)
+let falling_threshold = fall_slow_v - slow_slope*lag
+let level_100m = falling_threshold - 0.1
+let level_50m = falling_threshold - 0.05
+* vectors stay behind in the trip's plot, so the levels are carried as text
+set level_100m = "$&level_100m"
+set level_50m = "$&level_50m"
+echo "falling threshold for the shallow dips $&falling_threshold V"
+
+* the remaining cases start from a steady supply with en tied to avdd
+alterparam vtop={vdd}
+alterparam trip_on=0
+alterparam en_tied=1
+
+* shallow dips below the falling threshold just measured, 0.1 us edges, each
+* held for its duration at its depth, on a steady failing rail
+alterparam rail=0.7
+alterparam rail_after=0.7
+alterparam tdip=60u
+alterparam dip_fall=100n
+alterparam dip_rise=100n
+alterparam dip_low=$level_100m
+alterparam dip_hold=2u
+reset
+tran 10n 125u 0 20n
+wrdata por_shallow_100m.dat $waves
+
+alterparam dip_low=$level_50m
+alterparam dip_hold=5u
+reset
+tran 10n 128u 0 20n
+wrdata por_shallow_50m.dat $waves
+
+* deep dips on the steady rail, 0.1 us falls with fast and slow returns
+alterparam dip_low=0.75
+alterparam dip_hold=2u
+reset
+tran 10n 125u 0 20n
+wrdata por_deep_750m_fast.dat $waves
+
+alterparam dip_rise=1u
+reset
+tran 10n 126u 0 20n
+wrdata por_deep_750m_slow.dat $waves
+
+alterparam dip_low=0.7
+alterparam dip_hold=5u
+reset
+tran 10n 129u 0 20n
+wrdata por_deep_700m_slow.dat $waves
+
+alterparam dip_rise=100n
+reset
+tran 10n 128u 0 20n
+wrdata por_deep_700m_fast.dat $waves
+
+* collapses below the latch clear while the rail recovers, each with a 2 us return
+alterparam rail_after=1.0
+alterparam dip_fall=0.5u
+alterparam dip_rise=2u
+alterparam dip_low=0.5
+alterparam dip_hold=5u
+alterparam tmove=60.5u
+reset
+tran 10n 130u 0 20n
+wrdata por_collapse_500m.dat $waves
+
+alterparam dip_low=0.3
+alterparam dip_hold=20u
+reset
+tran 10n 145u 0 20n
+wrdata por_collapse_300m.dat $waves
+
+* the millisecond fall takes a coarse step, and ngspice still cuts it at the
+* corners of the return
+alterparam dip_fall=1m
+alterparam dip_low=0.58
+alterparam tmove=1.06m
+reset
+tran 100n 1.145m 0 200n
+wrdata por_collapse_slow.dat $waves
 .endc
 .end

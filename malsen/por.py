@@ -10,7 +10,12 @@ RAMPS = ("ramp_1u_en_low", "ramp_1u_en_tied", "ramp_100u_en_low", "ramp_100u_en_
          "ramp_10m_en_low", "ramp_10m_en_tied")
 DELAY_RAMP = "ramp_1u_en_tied"
 VREF_HELD = ("vref_0", "vref_100m")
-RECORDS = RAMPS + ("trip", "ripple", "dip", "sag", "collapse", "vref_late") + VREF_HELD
+# depth below the falling threshold and time held there, volts and microseconds
+SHALLOW = {"shallow_100m": (0.100, 2.0), "shallow_50m": (0.050, 5.0)}
+DEEP = ("deep_750m_fast", "deep_750m_slow", "deep_700m_fast", "deep_700m_slow")
+COLLAPSES = ("collapse", "collapse_500m", "collapse_300m", "collapse_slow")
+RECORDS = (RAMPS + ("trip", "ripple", "dip", "sag", "vref_late") + VREF_HELD + tuple(SHALLOW) + DEEP
+           + COLLAPSES)
 
 COLUMNS = {"t": "time", "avdd": "v(avdd)", "vref": "v(vref)", "vsense": "v(vsense)", "bod": "v(bod)",
            "por_n": "v(por_n)", "above": "v(xdut.xpor.above)", "ready": "v(xdut.ready)"}
@@ -28,8 +33,13 @@ TRIP_FLOOR_V = 1.0
 RAMP_JOIN_US = 1.0
 IQ_WINDOW_US = 50.0
 # a dip shorter than 2 us need not assert POR_N, so POR_N may lag a falling AVDD
-# by that long before it counts as high at low AVDD
+# by that long before it counts as high at low AVDD on a ramp
 RESPONSE_US = 2.0
+DEEP_AVDD_V = 1.2
+DEEP_RESPONSE_US = 1.0
+DEPTH_TOLERANCE_MV = 2.0
+HOLD_TOLERANCE_US = 0.05
+PEAK_WINDOW_US = 1.0
 
 
 def _record(folder, name):
@@ -120,7 +130,7 @@ def release_delay(name, w, rise):
     return releases[0] - passed[0] if releases else None
 
 
-def high_at_low_avdd(name, w, level=None, excluded=None):
+def high_at_low_avdd(name, w, level=None):
     """POR_N above level, or above AVDD/2 by default, with AVDD from 0.7 to 1.5 V, once
     the response time has run since AVDD was last at 1.5 V or above."""
     t = w["t"]
@@ -128,14 +138,12 @@ def high_at_low_avdd(name, w, level=None, excluded=None):
     threshold = avdd / 2 if level is None else level
     responded = t - checks._last_event(t, avdd >= LOW_AVDD_V) > RESPONSE_US * 1e-6
     mask = (avdd >= post.POR_DEFINED_AVDD_V) & (avdd < LOW_AVDD_V) & (w["por_n"] > threshold) & responded
-    if excluded is not None:
-        mask &= ~excluded
     label = "AVDD/2" if level is None else f"{level:g} V"
     return [f"{name}: POR_N above {label} with AVDD below {LOW_AVDD_V:g} V, {_span(start, stop)}"
             for start, stop in checks._intervals(t, mask)]
 
 
-def low_when_due(name, w, vdd, rise):
+def low_when_due(name, w, vdd, rise, restart=LOW_AVDD_V):
     """Stretches where POR_N is low with AVDD at 1.7 V or above, once the longest delay has run
     since AVDD passed the rising threshold with a valid VREF."""
     t = w["t"]
@@ -144,8 +152,9 @@ def low_when_due(name, w, vdd, rise):
     # The clock starts at 1.7 V where the threshold is above it, so a reset that
     # cannot release on a supply at its minimum fails. Only a fall below 1.5 V
     # restarts it, because ripple on a 1.7 V supply crosses 1.7 V every period.
+    # A record with one dip and no ripple restarts it at the dip instead.
     level = min(rise, supply)
-    passed = checks._last_event(t, _passes(avdd, level, min(LOW_AVDD_V, level)))
+    passed = checks._last_event(t, _passes(avdd, level, min(restart, level)))
     valid = checks._last_event(t, _reaches(w["vref"], VREF_VALID_V))
     clock = np.maximum(passed, valid)
     due = (w["vref"] >= VREF_VALID_V) & (avdd >= supply) & (t - clock >= DELAY_MAX_US * 1e-6)
@@ -182,26 +191,77 @@ def ripple_checks(name, w, vdd, rise):
     return lines + _low_lines(name, spans)
 
 
+def _event(name, w, vdd, rise):
+    """Start of the one AVDD dip or collapse in a record, and the time AVDD is back above
+    the rising threshold after it."""
+    t = w["t"]
+    start, _ = _only_excursion(name, w, vdd - checks.SAG_DROP_V)
+    back = [time for time in crossings(t, w["avdd"], rise, 1) if time > start]
+    if not back or back[0] + DELAY_MAX_US * 1e-6 > t[-1]:
+        raise MeasurementError(f"por_{name}: the record ends before the release is due after the AVDD event")
+    return start, back[0]
+
+
+def event_checks(name, w, vdd, rise):
+    """POR_N through one AVDD dip or collapse. It must be asserted in the event, low from
+    1 us after AVDD falls below 1.2 V, and released once, 5 to 50 us after AVDD is back
+    above the rising threshold. Below 0.7 V its level is not judged."""
+    t = w["t"]
+    avdd = w["avdd"]
+    start, back = _event(name, w, vdd, rise)
+    earliest = back + DELAY_MIN_US * 1e-6
+    latest = back + DELAY_MAX_US * 1e-6
+    defined = avdd >= post.POR_DEFINED_AVDD_V
+    high = _high(w, "por_n")
+    deep = [time for time in crossings(t, avdd, DEEP_AVDD_V, -1) if start <= time < back]
+    asserted = np.nonzero(defined & ~high & (t >= start) & (t < earliest))[0]
+    if not deep and len(asserted) == 0:
+        return [f"{name}: POR_N not asserted in the AVDD dip at {start * 1e6:.2f} us"]
+
+    # held low until the least delay has run
+    held = np.zeros(len(t), bool)
+    if deep:
+        held |= t >= deep[0] + DEEP_RESPONSE_US * 1e-6
+    if len(asserted):
+        held |= t >= t[asserted[0]]
+    held &= defined & (t < earliest)
+    lines = []
+    for first, last in checks._intervals(t, held & high):
+        if first >= back:
+            lines.append(f"{name}: POR_N high again {(first - back) * 1e6:.2f} us after AVDD came back above"
+                         f" {rise:.4f} V")
+        elif deep:
+            lines.append(f"{name}: POR_N above AVDD/2 after AVDD fell below {DEEP_AVDD_V:g} V at"
+                         f" {deep[0] * 1e6:.2f} us, {_span(first, last)}")
+        else:
+            lines.append(f"{name}: POR_N pulse in the AVDD dip, {_span(first, last)}")
+    if high[int(np.searchsorted(t, earliest))]:
+        return lines
+
+    # one release inside the delay window
+    releases = [time for time in post.por_releases(t, avdd, w["por_n"]) if time >= earliest]
+    if not releases:
+        return lines + [f"{name}: POR_N not released after AVDD came back above {rise:.4f} V"]
+    if releases[0] > latest:
+        lines.append(f"{name}: POR_N released {(releases[0] - back) * 1e6:.2f} us after AVDD came back above"
+                     f" {rise:.4f} V, later than {DELAY_MAX_US:g} us")
+    for fall in crossings(t, w["por_n"] - avdd / 2, 0.0, -1):
+        if fall > releases[0]:
+            lines.append(f"{name}: POR_N fell again at {fall * 1e6:.2f} us after its release")
+    return lines
+
+
+def _due_lines(name, w, vdd, rise):
+    return _low_lines(name, low_when_due(name, w, vdd, rise, restart=vdd - checks.SAG_DROP_V))
+
+
 def dip_checks(name, w, vdd, rise):
     t = w["t"]
     start, stop = _only_excursion(name, w, vdd - checks.SAG_DROP_V)
-    back = [time for time in crossings(t, w["avdd"], rise, 1) if time > start]
     end = stop + checks.SAG_RECOVERY_US * 1e-6
-    if not back or end > t[-1]:
+    if end > t[-1]:
         raise MeasurementError(f"por_{name}: the record ends before AVDD has recovered from the dip")
-    lines = []
-
-    # reset through the dip
-    inside = window(t, start, back[0])
-    excluded = None
-    if np.all(_high(w, "por_n")[inside]):
-        lines.append(f"{name}: POR_N not asserted in the AVDD dip at {start * 1e6:.2f} us")
-        excluded = (t >= start) & (t <= back[0])
-    else:
-        releases = [time for time in post.por_releases(t, w["avdd"], w["por_n"]) if time > start]
-        if releases and releases[0] < back[0] + DELAY_MIN_US * 1e-6:
-            lines.append(f"{name}: POR_N high again {(releases[0] - back[0]) * 1e6:.2f} us after AVDD"
-                         f" came back above {rise:.4f} V")
+    lines = event_checks(name, w, vdd, rise)
 
     # bod held from before the dip until its recovery has run
     held = window(t, start - checks.SAG_LEAD_US * 1e-6, end)
@@ -210,9 +270,7 @@ def dip_checks(name, w, vdd, rise):
         lines.append(f"{name}: BOD not high before the AVDD dip at {start * 1e6:.2f} us, so its hold is not judged")
     elif not np.all(states):
         lines.append(f"{name}: BOD changed through the AVDD dip at {start * 1e6:.2f} us")
-
-    lines += high_at_low_avdd(name, w, excluded=excluded)
-    return lines + _low_lines(name, low_when_due(name, w, vdd, rise))
+    return lines + _due_lines(name, w, vdd, rise)
 
 
 def sag_checks(name, w, vdd):
@@ -228,10 +286,39 @@ def sag_checks(name, w, vdd):
     return []
 
 
+def shallow_depth(name, w, vdd, fall, depth, hold_us):
+    """Fail unless the record's one dip sits depth volts below fall and is held there for
+    hold_us."""
+    t = w["t"]
+    start, stop = _only_excursion(name, w, vdd - checks.SAG_DROP_V)
+    inside = window(t, start, stop)
+    bottom = float(np.min(w["avdd"][inside]))
+    read = fall - bottom
+    if abs(read - depth) > DEPTH_TOLERANCE_MV * 1e-3:
+        raise MeasurementError(f"por_{name}: the dip reaches {bottom:.4f} V, {read * 1e3:.1f} mV below the falling"
+                               f" threshold {fall:.4f} V, not {depth * 1e3:g} mV")
+    spans = checks._intervals(t[inside], w["avdd"][inside] <= bottom + 1e-3)
+    held = spans[-1][1] - spans[0][0]
+    if len(spans) != 1 or abs(held - hold_us * 1e-6) > HOLD_TOLERANCE_US * 1e-6:
+        raise MeasurementError(f"por_{name}: the dip is held {held * 1e6:.2f} us at its depth, not {hold_us:g} us")
+
+
+def shallow_checks(name, w, vdd, rise, fall):
+    if fall is None:
+        return [f"{name}: no falling threshold, so the dip below it is not judged"]
+    shallow_depth(name, w, vdd, fall, *SHALLOW[name])
+    return event_checks(name, w, vdd, rise) + _due_lines(name, w, vdd, rise)
+
+
+def deep_checks(name, w, vdd, rise):
+    return event_checks(name, w, vdd, rise) + _due_lines(name, w, vdd, rise)
+
+
 def collapse_checks(name, w, vdd, rise):
     t = w["t"]
-    start, stop = _only_excursion(name, w, post.POR_DEFINED_AVDD_V)
-    lines = high_at_low_avdd(name, w)
+    start, _ = _only_excursion(name, w, vdd - checks.SAG_DROP_V)
+    _, stop = _only_excursion(name, w, post.POR_DEFINED_AVDD_V)
+    lines = event_checks(name, w, vdd, rise)
     before = start - checks.SAG_LEAD_US * 1e-6
     if not _high(w, "bod")[int(np.searchsorted(t, before))]:
         lines.append(f"{name}: BOD not high before the collapse at {start * 1e6:.2f} us, so the collapse is not judged")
@@ -244,7 +331,7 @@ def collapse_checks(name, w, vdd, rise):
         raise MeasurementError(f"por_{name}: no healthy rail after the collapse")
     for first, last in checks._intervals(t, judged & _high(w, "bod")):
         lines.append(f"{name}: BOD high on a healthy rail after the collapse, {_span(first, last)}")
-    return lines + _low_lines(name, low_when_due(name, w, vdd, rise))
+    return lines + _due_lines(name, w, vdd, rise)
 
 
 def late_reference_checks(name, w, vdd, rise):
@@ -275,7 +362,7 @@ def held_reference_checks(name, w):
             for start, stop in checks._intervals(w["t"], mask)]
 
 
-def failed_checks(records, vdd, rise):
+def failed_checks(records, vdd, rise, fall):
     lines = []
     for name in RAMPS:
         lines += ramp_checks(name, records[name], vdd, rise)
@@ -284,7 +371,12 @@ def failed_checks(records, vdd, rise):
     lines += ripple_checks("ripple", records["ripple"], vdd, rise)
     lines += dip_checks("dip", records["dip"], vdd, rise)
     lines += sag_checks("sag", records["sag"], vdd)
-    lines += collapse_checks("collapse", records["collapse"], vdd, rise)
+    for name in SHALLOW:
+        lines += shallow_checks(name, records[name], vdd, rise, fall)
+    for name in DEEP:
+        lines += deep_checks(name, records[name], vdd, rise)
+    for name in COLLAPSES:
+        lines += collapse_checks(name, records[name], vdd, rise)
     lines += late_reference_checks("vref_late", records["vref_late"], vdd, rise)
     for name in VREF_HELD:
         lines += held_reference_checks(name, records[name])
@@ -307,23 +399,52 @@ def supply_current(waves, vdd):
     return float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
+def peak_current(waves, vdd):
+    """Largest average of the lone reset's supply current over any 1 us from the end of its
+    AVDD ramp, or None where it has not released within the record."""
+    t = column(waves, "time")
+    avdd = column(waves, "v(avdd_alone)")
+    por_n = column(waves, "v(por_n_alone)")
+    current = -column(waves, "i(vpor)")
+    ramped = np.nonzero(np.abs(avdd - vdd) <= 1e-3)[0]
+    if len(ramped) == 0:
+        raise MeasurementError("the lone reset's supply never reaches the corner's own")
+    start = float(t[ramped[0]])
+    span = PEAK_WINDOW_US * 1e-6
+    releases = [time for time in post.por_releases(t, avdd, por_n) if time > start]
+    if not releases:
+        return None
+    if releases[0] + span > t[-1]:
+        raise MeasurementError("the record ends within 1 us of the lone reset's release")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    # windows that start or end on a sample, so no sample is stepped over
+    begins = np.concatenate((t, t - span))
+    begins = begins[(begins >= start) & (begins <= t[-1] - span)]
+    averages = (np.interp(begins + span, t, charge) - np.interp(begins, t, charge)) / span
+    return float(np.max(averages))
+
+
 def por(folder):
     """Failed checks and figures of the por bench. A reset that never releases on the trip
     ramps, on the delay ramp or alone has no falling threshold, delay or current to print,
     and counts a failed check for it instead."""
     vdd = post._vdd()
     records = {name: _record(folder, name) for name in RECORDS}
-    iq = supply_current(read(folder / "por_iq.dat"), vdd)
+    alone = read(folder / "por_iq.dat")
+    iq = supply_current(alone, vdd)
+    peak = peak_current(alone, vdd)
     trip = records["trip"]
     ramps = _trip_ramps(trip["t"], trip["avdd"])
     rise = _trip(trip["t"], trip["avdd"], ramps, trip["above"], 1)
-    lines = failed_checks(records, vdd, rise)
+    lines = []
     figures = {"rise_v": rise}
     try:
         fall = _trip(trip["t"], trip["avdd"], ramps, trip["por_n"], -1)
         figures.update(fall_v=fall, hyst_mv=(rise - fall) * 1e3)
     except MeasurementError as error:
+        fall = None
         lines.append(f"trip: no falling threshold on POR_N ({error})")
+    lines = failed_checks(records, vdd, rise, fall) + lines
     delay = release_delay(DELAY_RAMP, records[DELAY_RAMP], rise)
     if delay is None:
         lines.append(f"{DELAY_RAMP}: POR_N never released, so there is no delay")
@@ -333,6 +454,8 @@ def por(folder):
         lines.append("iq: the lone reset has not released before the current window")
     else:
         figures["iq_ua"] = iq * 1e6
+    if peak is not None:
+        figures["iq_peak_ua"] = peak * 1e6
     for line in lines:
         print(f"failed check: {line}", file=sys.stderr)
     return {"errors": len(lines), **figures}
