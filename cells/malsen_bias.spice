@@ -101,37 +101,62 @@ xmfp1 fp track avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 xmfp2 held_b held fp avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfn2 held_b held fn avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfn1 fn trackb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* held is also kept low while ready is low, a second clear that needs no
+* collapse signal
+xmrheld held ready_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ overrides xmheldp
 
 * collapse detector
-* a wide hvt pull-up against two nmos in series sets the threshold with no bias.
-* On 1 ms avdd ramps clear releases at 0.74 to 0.98 V and asserts again at 0.73
-* to 0.94 V over the corners. The stage is cut while en is low, which asserts
-* clear.
+* a small hvt pull-up against two nmos in series sets the threshold with no bias,
+* and xmcc lifts sense with avdd on a fast return. On 1 ms falls to 0.6 V clear
+* asserts at 0.71, 0.81 and 0.65 V at ss, tt and ff, and it releases at 1.04 V
+* or below on a 2 us return. At ss sense keeps its charge on falls of 100 us or
+* less and the stage does not assert, so the memory below clears the latches
+* there. The stage is cut while en is low, which asserts clear.
 xmcsw sense_top en_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcp sense avss sense_top avdd sky130_fd_pr__pfet_01v8_hvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ hvt and wide, so the trip sits near its threshold with 0.8 nA or more
+xmcp sense avss sense_top avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short, so little gate area loads sense
 xmcn sense avdd stack avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with xmcd, about half of avdd on each gate
 xmcd stack stack limit1 avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcl1 limit1 avdd limit2 avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ four long devices limit the stage to 0.9 uA at 1.9 V
 xmcl2 limit2 avdd limit3 avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcl3 limit3 avdd limit4 avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcl4 limit4 avdd avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmcip clear sense avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, so clear follows avdd at 0.6 V at ss
-xmcin clear sense avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, sense stays up to 0.25 V while asserted
+xcc sense avdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 40 fF, a 5 um plate stopped the stage on 1 ms falls at ss
+xmcip clear sense avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt for 0.6 V at ss, l = 1 against leakage with sense just below avdd
+xmcin clear sense avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcrdy rdy clear avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the delay cap before clear releases
 xmcready ready clear avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcheld held clear avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ overrides xmheldp
 
 * collapse memory
-* with avdd at 0 V every node keeps 0.4 to 0.55 V for tens of microseconds, and
-* sense left high would hold clear released through the return. peak keeps
-* avdd less an nmos threshold after avdd falls, so collapse rises to peak while
-* avdd is near 0 V and empties sense, the delay cap and both latches.
-xmpeak avdd avdd peak avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcpeak peak avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, over ten times the load on collapse
-xmcollp collapse avdd peak peak sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hvt, off through a sag to 1.3 V
-xmcolln collapse avdd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmwsense sense collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* peak keeps avdd less an lvt threshold, and xmcollp passes it to collapse once
+* avdd is a further lvt threshold below. The pull-down is weak, so at -40 C the
+* trigger wins at 0.6 V and a 100 us fall does not drain peak first. On falls of
+* 0.5 to 100 us it asserts at 0.45 to 0.62 V at ss and at up to 1.12 V at ff,
+* and it releases at 0.74 to 0.80 V at ss and by 1.07 V at ff on a 2 us return.
+* On slower falls peak drains with avdd, so the memory misses 1 ms falls to
+* 0.5 V or more (0.58 V or more at ss) and, at tt and ff, some 20 and 100 us
+* falls to 0.5 V or more. The detector above does the work there. At 0.58 and
+* 0.6 V it can decay within a 200 us hold, and the latches stay cleared. In a
+* sag to 1.3 V with 20 ns edges collapse reaches 0.27 V at ff.
+xmpeak avdd avdd peak avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcpeak peak avss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
+xmcollp collapse avdd peak peak sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcolln collapse avdd avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmwrdy rdy collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmwready ready collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmwheld held collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwtrack track collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* other side of each latch
+* collapse also forces held_b, ready_b, rdyb and trackb high. Pulling only ready,
+* held and rdy low left the other nodes at their old levels at 0.5 V and -40 C,
+* track kept the decision latch open, and both latches came back in their old
+* state on the return. The pull-ups are lvt because a regular pfet barely
+* conducts at 0.6 V and -40 C, and long against their leakage at 125 C.
+xmwip collapse_b collapse avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwin collapse_b collapse avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwheldb held_b collapse_b avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwreadyb ready_b collapse_b avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwrdyb rdyb collapse_b avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwtrackb trackb collapse_b avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
