@@ -19,9 +19,10 @@ cpor por_n 0 100f
 set wr_vecnames
 set wr_singlescale
 
-* trips on a fast and a slow ramp
+* trips on a fast and a slow ramp. A 50 ns step moves the midpoint by 0.05 mV and
+* the hysteresis by 0.1 mV against 20 ns, at half the run time.
 save v(source) v(xdut.div) v(bod) v(avdd)
-tran 10n 130u 0 20n
+tran 10n 130u 0 50n
 wrdata bod_sweep.dat v(source) v(xdut.div) v(bod)
 meas tran supply find v(avdd) at=5u
 let half = supply/2
@@ -43,7 +44,7 @@ set low = $&source_lo
 * hold at the midpoint, approached from above and from below
 alter @vsense_src[pwl] = [ 0 $high 10u $high 20u $hold 35u $hold 45u $low 50u $low 60u $hold 75u $hold ]
 save v(source) v(xdut.div) v(bod)
-tran 10n 75u 0 20n
+tran 10n 75u 0 50n
 wrdata bod_hold.dat v(source) v(xdut.div) v(bod)
 .endc
 .end

@@ -149,28 +149,38 @@ alterparam vref_end=0.4
 alterparam vtop={trip_low}
 alterparam trip_on=1
 reset
-tran 100n 3.76m 0 200n
+* a 1 us step moves the thresholds by 0.2 mV at most against 200 ns, at a third
+* of the run time
+tran 100n 3.76m 0 1u
 wrdata por_trip.dat $waves
 
 * falling threshold of this run, read as the post reads it: where por_n falls
-* through avdd/2 on each falling ramp, corrected to zero rate from the two slopes
+* through avdd/2 on each falling ramp, corrected to zero rate from the two slopes.
+* A reset that never falls on the ramps leaves the times at -1, the dips are then
+* placed from the design's 1.55 V, and the post counts the missing threshold as a
+* failed check.
 let por_margin = v(por_n) - v(avdd)/2
+let fall_fast_t = -1
+let fall_slow_t = -1
 meas tran fall_fast_t when por_margin=0 fall=1 from=30u
 meas tran fall_slow_t when por_margin=0 fall=2 from=30u
-meas tran fall_fast_v find v(avdd) at=$&fall_fast_t
-meas tran fall_slow_v find v(avdd) at=$&fall_slow_t
-let fast_early = fall_fast_t - 10u
-let fast_late = fall_fast_t + 10u
-let slow_early = fall_slow_t - 10u
-let slow_late = fall_slow_t + 10u
-meas tran fast_before find v(avdd) at=$&fast_early
-meas tran fast_after find v(avdd) at=$&fast_late
-meas tran slow_before find v(avdd) at=$&slow_early
-meas tran slow_after find v(avdd) at=$&slow_late
-let fast_slope = (fast_after - fast_before)/20u
-let slow_slope = (slow_after - slow_before)/20u
-let lag = (fall_fast_v - fall_slow_v)/(fast_slope - slow_slope)
-let falling_threshold = fall_slow_v - slow_slope*lag
+let falling_threshold = 1.55
+if fall_slow_t > 0
+  meas tran fall_fast_v find v(avdd) at=$&fall_fast_t
+  meas tran fall_slow_v find v(avdd) at=$&fall_slow_t
+  let fast_early = fall_fast_t - 10u
+  let fast_late = fall_fast_t + 10u
+  let slow_early = fall_slow_t - 10u
+  let slow_late = fall_slow_t + 10u
+  meas tran fast_before find v(avdd) at=$&fast_early
+  meas tran fast_after find v(avdd) at=$&fast_late
+  meas tran slow_before find v(avdd) at=$&slow_early
+  meas tran slow_after find v(avdd) at=$&slow_late
+  let fast_slope = (fast_after - fast_before)/20u
+  let slow_slope = (slow_after - slow_before)/20u
+  let lag = (fall_fast_v - fall_slow_v)/(fast_slope - slow_slope)
+  let falling_threshold = fall_slow_v - slow_slope*lag
+end
 let level_100m = falling_threshold - 0.1
 let level_50m = falling_threshold - 0.05
 * vectors stay behind in the trip's plot, so the levels are carried as text

@@ -33,7 +33,9 @@ save v(avdd) v(por_n) v(xpor.above)
 alterparam vtop={trip_low}
 alterparam trip_on=1
 reset
-tran 100n 3.76m 0 200n
+* a 1 us step moves the thresholds by 0.2 mV at most against 200 ns, at a third
+* of the run time
+tran 100n 3.76m 0 1u
 wrdata por_dips_trip.dat v(avdd) v(por_n) v(xpor.above)
 
 * thresholds of this run, read as the post reads them: crossings of avdd/2 on each

@@ -32,16 +32,20 @@ tran 10n 230u 0 50n
 wrdata startup_fast_failing.dat v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) v(por_n) i(vdd)
 
 * slow ramps with EN held high. A 1 us step keeps the 10 ms ramp near 10 s of
-* run time, and ngspice still cuts the step at the ramp's corners.
+* run time, and ngspice still cuts the step at the ramp's corners. At 125 C the
+* bias block needs a 10 uV vntol with avdd near 0 V, as in the por bench, and
+* reset restores the deck's options, so it is set after each reset.
 alterparam tramp=10m
 alterparam en_off=1
 alterparam rail=1.0
 reset
+option vntol=1e-5
 tran 100n 10.05m 0 1u
 wrdata startup_slow_healthy.dat v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) v(por_n) i(vdd)
 
 alterparam rail=0.7
 reset
+option vntol=1e-5
 tran 100n 10.05m 0 1u
 wrdata startup_slow_failing.dat v(avdd) v(en) v(range) v(source) v(vsense) v(xdut.div) v(vout) v(bod) v(por_n) i(vdd)
 .endc

@@ -76,9 +76,9 @@ With EN high the current reference starts through a start-up leg that conducts o
 
 With EN low the reference, buffer and comparator carry no current, VOUT is pulled to AVSS, ready is cleared and BOD is low. The string stays connected and draws VSENSE over its resistance from the rail, because an open string would lift every tap to VSENSE.
 
-A collapse detector in malsen_bias, which needs no bias, clears ready, the decision latch and the delay capacitor whenever AVDD is below about 0.9 V, and a peak memory empties them while AVDD is near 0 V. After an AVDD collapse BOD therefore starts from the cleared state and waits for the delay, like at power-up. A sag that stays above the detector's threshold, such as one to 1.3 V, keeps BOD's last state.
+A collapse stage in malsen_bias, which needs no bias, clears ready, the decision latch and the delay capacitor after any fall of AVDD to 0.6 V or below. A detector catches slow falls, and a peak memory, charged to an lvt threshold below AVDD, catches fast ones while AVDD is too low for the detector. The stage clears both sides of each latch, and releases by AVDD of 1.1 V on the return. After such a fall BOD therefore starts from the cleared state and waits for the delay, like at power-up. A sag that stays above the stage's threshold, such as one to 1.3 V, keeps BOD's last state.
 
-The power-on reset runs whatever EN is. A string of its own divides AVDD, and its threshold comparator asserts above once the 16/64 tap passes VREF, so the rising threshold is 4 x VREF. Once above, the comparator senses the 33/128 tap instead, which puts the falling threshold about 3 % lower. A second comparator checks that VREF is above the 12/64 tap (3/16 of AVDD), and a replica of a comparator's tail and input device at VREF checks that the comparators have headroom. POR_N rises a release delay after all three hold, and falls at once when any of them fails. A self-started nanoampere reference biases the block, and a low-AVDD hold and a peak-memory discharge keep POR_N low through an AVDD collapse and its return.
+The power-on reset runs whatever EN is. A string of its own divides AVDD, and its threshold comparator asserts above once the 16/64 tap passes VREF, so the rising threshold is 4 x VREF. Once above, the comparator senses the 33/128 tap instead, which puts the falling threshold about 3 % lower. A second comparator checks that VREF is above the 12/64 tap (3/16 of AVDD), and a replica of a comparator's tail and input device at VREF checks that the comparators have headroom. POR_N rises a release delay after all three hold. When any of them fails it falls at once and a reset latch empties the delay, so every assertion, however short its cause, lasts the whole delay. A self-started nanoampere reference biases the block. On a fast fall a low-AVDD stage pulls POR_N low within 1 us of AVDD passing 1.2 V, before the comparators lose their supply (on a slow fall the threshold comparator has asserted it long before), and a hold on the rising edge and a peak-memory discharge keep it low through an AVDD collapse and its return. These stages act on POR_N alone and never on the monitor's latches.
 
 Transfer and accuracy
 ---------------------
@@ -285,7 +285,7 @@ A source resistance in front of VSENSE raises each trip, as seen at the source, 
 Power-on reset
 --------------
 
-POR_N is low while AVDD is below the rising threshold and for the release delay after it. With VREF at 0.4 V the rising threshold is 1.60 V and the falling threshold 1.55 V. Both follow VREF (4 x VREF and 3.88 x VREF), so a VREF that is present but low lowers them with it. A VREF below 3/16 of AVDD (0.319 V at 1.7 V, 0.356 V at 1.9 V) holds POR_N low at every AVDD, and POR_N rises only after VREF has passed that level and the delay has run. A dip below the falling threshold for 2 us or more asserts POR_N for at least the release delay, while 50 mV peak to peak of ripple on a supply of 1.7 V or more does not.
+POR_N is low while AVDD is below the rising threshold and for the release delay after it. With VREF at 0.4 V the rising threshold is 1.60 V and the falling threshold 1.55 V. Both follow VREF (4 x VREF and 3.88 x VREF), so a VREF that is present but low lowers them with it. A VREF below 3/16 of AVDD (0.319 V at 1.7 V, 0.356 V at 1.9 V) holds POR_N low at every AVDD, and POR_N rises only after VREF has passed that level and the delay has run. A dip 100 mV below the falling threshold for 2 us, or 50 mV below it for 5 us, asserts POR_N at every corner. Shorter and shallower dips can pass unseen, and the dips curve under Curves gives the shortest dip that asserts POR_N against its depth. Once AVDD falls below 1.2 V, POR_N is low within 1 us (from AVDD of 0.7 V, where it is defined). A dip that asserts POR_N holds it low until the release delay has run after AVDD is back above the rising threshold. 50 mV peak to peak of ripple on a supply of 1.7 V or more does not assert it.
 
 .. list-table::
    :header-rows: 1
@@ -332,9 +332,37 @@ POR_N is low while AVDD is below the rising threshold and for the release delay 
      - 0
      - por bench, schematic
 
-The figures come from ``signoff run signoff/malsen.toml``. The thresholds are read on AVDD ramps of 0.9 and 0.25 mV/us each way and corrected to zero ramp rate, the rising one where the threshold comparator decides and the falling one where POR_N falls. The por bench ramps AVDD from 0 V over 1 us, 100 us and 10 ms with EN low and with EN tied to AVDD, dips it to 1.3 V for 2 us, ripples it by 50 mV peak to peak at 1 MHz on the corner's own supply, collapses it to 0 V for 20 us while the rail recovers, and holds VREF at 0 V, at 0.1 V and ramping from 0 to 0.4 V over 100 us from 50 us after AVDD. Its checks are that POR_N stays below 0.2 V from AVDD of 0.7 V up to 1.5 V on the ramps, that it is never above half of AVDD below 1.5 V once 2 us have passed since AVDD was last at 1.5 V, that it is high with AVDD at 1.7 V or above 50 us after the rising threshold, that it never falls under the ripple, and that BOD is never high on a healthy rail after the collapse. POR_N is defined from AVDD of 0.7 V.
+The figures come from ``signoff run signoff/malsen.toml``. The thresholds are read on AVDD ramps of 0.9 and 0.25 mV/us each way and corrected to zero ramp rate, the rising one where the threshold comparator decides and the falling one where POR_N falls. The por bench ramps AVDD from 0 V over 1 us, 100 us and 10 ms with EN low and with EN tied to AVDD, ripples it by 50 mV peak to peak at 1 MHz on the corner's own supply, and holds VREF at 0 V, at 0.1 V and ramping from 0 to 0.4 V over 100 us from 50 us after AVDD. With EN tied to AVDD it then runs these AVDD events:
 
-The reset draws its current whatever EN is, and the whole circuit's AVDD current with EN low includes it. The release delay comes from a nanoampere current into a capacitor, and on slow AVDD ramps the comparators' own lag adds to it.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - Edges
+     - Rail
+   * - dip to 1.3 V for 2 us
+     - 2 us
+     - failing
+   * - sag to 1.3 V for 2 us (ready alone judged)
+     - 20 ns
+     - failing
+   * - dips 100 mV below the falling threshold for 2 us and 50 mV below it for 5 us
+     - 0.1 us
+     - failing
+   * - dips to 0.75 V for 2 us and to 0.7 V for 5 us
+     - 0.1 us fall, 0.1 and 1 us returns
+     - failing
+   * - collapses to 0 V for 20 us, 0.5 V for 5 us and 0.3 V for 20 us
+     - 0.5 us fall, 2 us return
+     - failing, healthy from the collapse on
+   * - collapse to 0.58 V for 20 us
+     - 1 ms fall, 2 us return
+     - failing, healthy from the collapse on
+
+The shallow dips are placed from the falling threshold that the same run measures. A failed check is counted where POR_N is above 0.2 V from AVDD of 0.7 V up to 1.5 V on a ramp, or high with VREF at 0 or 0.1 V, or released before a late VREF has passed 0.3 V and the delay has run. It is also counted where POR_N is low with AVDD at 1.7 V or above once the delay has run, falls under the ripple, or misses an event. In each event POR_N must be low from 1 us after AVDD falls below 1.2 V, or asserted at all in a shallow dip, and must be released once, 5 to 50 us after AVDD is back above the rising threshold. BOD must not change through the 1.3 V dip and must not be high on the healthy rail once AVDD is back above 1 V after a collapse. POR_N is defined from AVDD of 0.7 V.
+
+The reset draws its current whatever EN is, and the whole circuit's AVDD current with EN low includes it. The peak current in the table is the largest average over any 1 us of the reset alone, from the end of a 1 us AVDD ramp through its release. The release delay comes from a nanoampere current into a capacitor, and on slow AVDD ramps the comparators' own lag adds to it.
 
 Pin characteristics
 -------------------
@@ -447,7 +475,7 @@ An EN-low pulse clears ready and restarts the delay. Every pulse tried, down to 
 
 VREF must still be valid before EN rises. With VREF still at 0.1 V the headroom replica needs 0.3 V less AVDD and reads headroom too early, and the comparator then holds BOD low on a failing rail. This is not gated in the circuit. POR_N itself waits for VREF, so a system that raises EN only after POR_N is high meets this rule.
 
-BOD holds its state through an AVDD sag only while EN stays high. Every sag to 1.3 V asserts POR_N, so a system whose POR_N resets the logic that drives EN clears ready in the sag and loses the flag for the sag, the release delay and the wake. POR_N high with EN tied to AVDD means that BOD and VOUT are valid, because the release delay is longer than the wake. On the startup bench's AVDD ramps POR_N rises 35.7, 31.3 and 40.1 us after the wake is complete at tt, ss and ff (startup.por_after_wake_us of ``signoff run signoff/malsen.toml``, extracted core).
+BOD is qualified by POR_N. After any AVDD event that asserts POR_N, BOD is valid again once POR_N is high. BOD holds its state through an AVDD sag only while EN stays high. Every sag to 1.3 V asserts POR_N, so a system whose POR_N resets the logic that drives EN clears ready in the sag and loses the flag for the sag, the release delay and the wake. POR_N high with EN tied to AVDD means that BOD and VOUT are valid, because the release delay is longer than the wake. On the startup bench's AVDD ramps POR_N rises 35.7, 31.3 and 40.1 us after the wake is complete at tt, ss and ff (startup.por_after_wake_us of ``signoff run signoff/malsen.toml``, extracted core).
 
 VSENSE may be present before AVDD. With AVDD held at 0 V the junctions of the range-gate PMOS conduct from the tap into AVDD, as the table above gives for a 2.0 V rail. The monitor itself needs no protection for this case, but a power-on reset on AVDD sees the current.
 
@@ -689,6 +717,10 @@ Curves
 .. figure:: plots/power_up.png
 
    A 100 us AVDD ramp with EN tied to AVDD on a healthy rail in range 0 at tt: POR_N rises after VOUT has settled and with BOD low. Generated by ``make plots`` from the por bench (extracted core).
+
+.. figure:: plots/por_dips.png
+
+   Shortest AVDD dip, with 0.1 us edges and timed at its depth, that asserts POR_N for the full release delay, against its depth below the falling threshold measured in the same run, at tt, ss and ff. Generated by ``make por-dips`` (the reset alone, schematic), which writes the figures to doc/por_dips.txt.
 
 .. figure:: plots/malsen_ota_layout.png
 

@@ -45,6 +45,24 @@ POR_N judged on a falling edge
 A planted reset fault read as no value
    With the presence comparator's inputs swapped the reset never releases, and the first por post stopped with an error where the falling threshold on POR_N, the release delay and the lone reset's current could not be read. signoff then counted the row as not measured instead of failed, so the fault was not caught. The post now counts each of those as a failed check and leaves the figure out, and tests cover a reset that never releases on the trip ramps, on the delay ramp and alone.
 
+Dip levels lost between analyses
+   The por deck first set the shallow dips' levels from vectors computed after the trip ramps, and the run stopped at ``alterparam dip_low=``. A vector made with ``let`` belongs to the plot of the last ``tran`` and cannot be read after the next one. The levels are now carried as text variables, and the dips deck keeps its bisection state in the constants plot.
+
+A pulse count of 0.99999
+   The dips deck counts POR_N pulses as a mean times a count, which came out as 0.99999 for one pulse, and an ``eq 1`` test misjudged a dip of 8.94 us. The post's own replay of the bisection raised on it. The deck now compares with a margin (above 0.5 and below 1.5).
+
+A record name read as a variable
+   A file name written as ``$&step.dat`` made ngspice look for a variable named ``step.dat``. The dips deck's step records have no extension.
+
+The 10 ms ramps at 125 C
+   At ff the two 10 ms AVDD ramps of the por bench took 170 to 230 s each against 18 s at ss, and set the length of the whole sign-off run. Nearly all of it was Newton iterations in the bias block with AVDD below 0.4 V, where node voltages sit within a few microvolts of each other at the default vntol of 1 uV. A vntol of 10 uV for those two runs alone cut a 10 ms ramp at ff from 159 to 33 s and moved the release by 1.5 us. ``reset`` restores the deck's options, so the ``option`` command goes after it.
+
+A planted reset fault that voided the por run
+   With the presence comparator's inputs swapped, POR_N never fell on the trip ramps, the measures of the falling edge failed, and the shallow dips were set with an empty level, an ngspice error that voided the run, so the fault read as no value. The deck now starts both edge times at -1, places the dips from the design's 1.55 V where no edge was found, and the bench lists those two measures in may_fail. The post counts the missing threshold as a failed check, and the faulted run gives 45.
+
+Sign-off run time
+   The first whole sign-off run after the reset's dip and collapse cases took 885 s for its rows and 351 s for its faults, against 20 minutes for all of CI. Its CPU time was 90 brown-out runs (2200 s), the three por runs (1480 s), 90 trip runs (1180 s) and the startup bench at ff (430 s). The startup bench's 10 ms ramps take the same vntol as the por bench's (430 to 95 s at ff, same figures). The trip ramps take a 1 us step in place of 200 ns, which moved the thresholds by 0.2 mV and the hysteresis by 0.25 mV at tt, ss and ff, at a third of the time. The brown-out ramps take 50 ns in place of 20 ns, which moved the midpoint by 0.05 mV and the hysteresis by 0.1 mV, at half the time. A 100 ns step moved the hysteresis by 0.36 mV at ss and was not taken, and a vntol of 10 uV over the whole por deck saved nothing.
+
 Divider and range gates
 -----------------------
 
@@ -153,6 +171,24 @@ Detector current at high AVDD
 Clear too weak at 0.6 V
    At ss on a fresh ramp the clear reached only a fraction of AVDD at 0.6 V, because the sense node cannot fall below the stack's diode voltage and the inverter's NMOS beat its lvt pull-up. A longer NMOS (l = 2 um) and a shorter lvt PMOS (l = 0.5 um) let the clear follow AVDD.
 
+Latches kept through a shallow collapse at -40 C
+   At ss a fall of AVDD to 0.5 or 0.3 V in 0.5 us, held 5 to 200 us, left ready and held in their old state, and BOD was high on a healthy rail for about 3 us once AVDD was back above 1 V. The detector's sense node had no discharge path once AVDD was low, and the peak memory, a regular NMOS diode with an hvt trigger, fired only near 0 V. The memory now has an lvt diode and an lvt trigger, a 1 pF capacitor and a long pull-down on its output, so it fires at 0.54 to 0.62 V at ss on 0.5 and 20 us falls.
+
+Clear released late on a cold return
+   After a 1 ms fall to 0.58 V at ss the clear released at 1.17 V on a 2 us return, above 1.1 V, because the wide hvt pull-up (w = 16, l = 4) loaded the sense node and charged slowly when cold. A 4/1 pull-up with 40 fF from sense to AVDD releases it at 0.94 V.
+
+Peak memory drained on 20 us falls
+   With an l = 1 pull-down on the memory's output, the trigger emptied the peak capacitor into the pull-down while AVDD was still near 0.85 V on a 20 us fall at ss, and the output never rose above 0.06 V. An l = 8 pull-down and a 1 pF capacitor keep the charge for the fall. A stack of diode-connected pull-downs fired in a 1.3 V sag at ff and never released at ss, and was not kept.
+
+Memory holding the clear through the return
+   While the memory also pulled the detector's sense node low, the clear at ss released at 1.15 to 1.25 V on 2 us returns whatever the coupling capacitor. That path is gone, and a coupling capacitor of more than 4 um a side stopped the detector asserting on 1 ms falls at ss.
+
+Latches cleared on one side only
+   With ready, held and the delay capacitor pulled low by the collapse stage, a fall to 0.5 to 0.6 V at ss still brought held back high on the return, and a 0.6 V level held 200 us after a 20 us fall let ready set again without the delay. At -40 C held_b, ready_b and track kept their old levels, and the fall coupled ready_b below ground. track at 0.6 to 0.7 V kept the decision latch open, so comp drove held_b low, and kept the ready latch's set path on. Diodes from the collapse node to held_b and ready_b loaded it and drained the memory. The collapse node now also pulls track low and, through an inverter, pulls held_b, ready_b, rdyb and trackb high with lvt PMOS, because a regular PMOS barely conducts at 0.6 V and -40 C. They are 1 um long, since a 0.5 um lvt PMOS leaks 82 nA at ff. held is also held low while ready is low.
+
+Memory too weak for slow falls
+   With the four lvt pull-ups the memory no longer fired on 100 us falls to 0.6 V at ss, because the peak capacitor drained through the pull-down before AVDD got there. A 0.5/20 pull-down keeps it. On 1 ms falls at ss the detector's clear reached only 0.28 V at AVDD 0.62 V with a 0.42/1 lvt pull-up, and a 0.84/1 device lets it assert at 0.71 V.
+
 No operating point for a long nfet at ss
    An nfet_01v8 of w = 0.42 um and l = 20 um failed its operating point at ss with every terminal at 0 V, so the detector's long devices are 0.5 um wide.
 
@@ -233,3 +269,24 @@ State kept through an AVDD collapse
 
 Release drawing current at ss and 125 C
    At the crossing of ss with 125 C and 1.7 V, the top bench found 1.9 uA of AVDD current with EN low (``make crossings``). The reset's delay node rises through the done inverter's threshold at nanoamperes, and that inverter, with its lvt pull-up, drew 1.6 uA for the microseconds of the crossing, which fell inside the top bench's EN-low window. A weak PMOS fed back from done_b now snaps the delay node to AVDD once the inverter starts to switch, and the same bench then found no failed check.
+
+POR_N high through a deep dip at ss
+   A dip of AVDD to 0.75 V for 2 us with a 0.1 us fall left POR_N above half of AVDD for 2.09 us at ss, and a dip to 0.7 V for 5.1 us. Nothing emptied the delay capacitor, because the comparators had no supply and the edge-coupled hold started from a junction clamp. A low-AVDD stage now compares a tap at 17/64 of AVDD, through a PMOS, with a copy of the reference's sink current. Once the tap can no longer carry it, the stage empties the delay, resets the done detector and pulls POR_N low, 0.1 to 0.4 us after AVDD passes 1.2 V. On a fast fall bias_n keeps its charge, so the sink still works. On slow falls the sink fades with the bias, and the threshold comparator asserts POR_N first.
+
+An lvt pull-up in a starved done detector
+   A current-starved done detector with an lvt pull-up tripped 50 mV below AVDD at ff and 125 C, where that device passes 19 nA with 50 mV of gate drive. The delay grew to 31 us and the settled current rose by 0.1 uA. The detector's first PMOS is a regular device.
+
+One starve node for two stages
+   Two detector stages sharing one starved source let the source follow the delay node and held done at 0.5 V, and the current crept up to about 1 uA before the release at ff. Each stage has a sink of its own.
+
+Release pulse without the edge-coupled hold
+   With the hold removed, a 0.1 us return from 0 V at ss put a 50 ns pulse to 1.03 V on POR_N. A smaller hold (50 fF) is kept and also resets the done detector.
+
+Slow start after a slow collapse
+   After a 1 ms fall to 0.58 V held 20 us at ss, POR_N was released 64 us after a 2 us return, and a re-ramp from 0.5 V released after 38 us. bias_n kept its charge through the collapse, the return edge lifted bias_p to about 1.0 V through the PMOS gate capacitance, and m3 then pulled the 0.6 pF bias_p node down at about 10 nA. An lvt NMOS that ties bias_p to bias_n while the low-AVDD stage is asserted took the 0.5 V re-ramp to 23 us, but the slow collapse got worse, because the kick node sank to its junction clamp during the millisecond fall and the return lifted it only to 0.49 V. An lvt sink on the kick node, gated by bias_n, keeps it near 0 V, and every return now releases 12 to 25 us after AVDD is back.
+
+Current after the ramp from the start-up kick
+   The reset alone drew 1.07 to 1.38 uA averaged over the first microsecond after a 1 us AVDD ramp, against the 0.8 uA of its peak row, and the release itself 0.5 to 0.7 uA. Ammeters at ff gave 235 nA in the string, 205 nA from the 1 pF kick capacitor discharging, 183 nA charging the triode stack, and about 100 nA in each of the four comparator tails, because the kick had pulled bias_p to 0.88 V against 1.14 V settled. Attempts that missed, at ff with the reset alone: a 0.5 pF kick (0.91 to 1.20 uA), a 0.25 pF kick (0.90 to 1.09 uA, and no start at ss with a stronger pull), no kick pull-down (1.73 uA), a series lvt PMOS in the kick path (1.44 uA), a kick clamp from bias_p to a string tap (no start at ss), a filtered copy of bias_p on the tails (no start at ss, or comparators stalled in crowbar at 2.28 uA), starved comparator inverters (the crowbar moved to the next gate, up to 6.5 uA), a shorter triode stack on a string tap (no release within 40 us at ss), and every bias device at l = 1.68 or 2 um (0.97 to 1.32 uA). The tails and the delay source now copy a diode fed from bias_n through a copy of m4, which rises only once the stack has charged, so these currents come up from below. With a 0.5 pF kick whose pull is half of its diode, and a switched pull-up of a fifth of m1 on the presence and headroom comparators' outputs to keep them out of the next gate's crowbar region on a slow start, the peak is 0.60, 0.61 and 0.77 uA at tt, ss and ff, at ff on the release itself. The release delay after a 1 us ramp grew from 18 to 20 us to 23 to 31 us.
+
+A 44 ns POR_N pulse after a short deep dip
+   The dips record found POR_N pulses of 30 to 40 ns at ss after dips of 0.18 to 0.35 us, 150 to 200 mV below the falling threshold. The 0.1 us return lifted the hold node through its capacitor, which pulled POR_N and the done node low and drained the delay capacitor from 1.47 to 0.62 V, and done then recovered at once. Every cause of a reset (ok_b, the low-AVDD stage, the hold and the collapse memory) now sets a latch, clr, which empties the delay, resets done and holds POR_N low. It clears only once every cause has gone and the delay is below an lvt threshold, so any assertion of POR_N runs the whole delay. Its inverter is a stack of two lvt PMOS, because a single 0.42/0.5 device leaked 82 nA at ff.

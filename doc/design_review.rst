@@ -287,3 +287,58 @@ The circuit that met every row of the specification was reviewed by simulation a
      - serious
      - Design targets of 1.65 V rising and 1.63 V falling over 3 sigma. por.errors fails where POR_N is not high after the delay with AVDD at 1.7 V, or falls under 50 mV of ripple on the corner's own supply.
      - por bench ramps and ripple, por_trip bench with 30 samples at tt, ss and ff (por_rise, por_fall, por_hysteresis)
+   * - R50
+     - EN tied to AVDD, a failing rail recovering during the event, AVDD falling to 0.3 to 0.75 V in 0.5 us at ss: ready and the decision latch come back in their old state, and BOD is high on a healthy rail for about 3 us after AVDD passes 1 V.
+     - serious
+     - The bias block's own collapse stage, with no bias, has an lvt peak memory (1 pF, lvt diode and trigger, long pull-down) beside the detector, and it clears both sides of the ready and decision latches and of the delay's inverters. Runs of falls of 0.5 us, 20 us, 100 us and 1 ms to 0 to 0.6 V, held 5 and 200 us, cleared both latches at tt, ss and ff, and the clear released by 1.04 V at those corners.
+     - por bench collapses to 0.5 V for 5 us and to 0.3 V for 20 us after 0.5 us falls, at tt, ss and ff (por_function_tt, por_function)
+   * - R51
+     - A dip to 0.75 V for 2 us or to 0.7 V for 5 us with a 0.1 us fall at ss: POR_N stays above half of AVDD through the dip, and a 1 us return puts a release pulse on it at 1.05 V.
+     - serious
+     - A low-AVDD stage in the reset compares a tap at 17/64 of AVDD with a copy of the reference's sink current and sets a reset latch, which empties the delay and holds POR_N low until the delay has run again. The reference's restart after a return is forced by tying bias_p to bias_n while that stage is asserted.
+     - por bench deep dips to 0.75 V for 2 us and to 0.7 V for 5 us with 0.1 and 1 us returns, judged by the 1.2 V rule (por_function_tt, por_function)
+   * - R52
+     - Shallow dips were asked to assert POR_N with no overdrive named, and only a dip to 1.3 V was tried.
+     - moderate
+     - POR_N must assert for 2 us at 100 mV and 5 us at 50 mV below the falling threshold. The shortest dip seen against its depth is recorded and plotted.
+     - por bench shallow dips at every corner, ``make por-dips`` (doc/por_dips.txt, doc/plots/por_dips.png)
+   * - R53
+     - Each release drew up to 4.8 uA at ff for 6 us through the done inverter.
+     - moderate
+     - A three-stage done detector whose NMOS legs are starved to copies of the reference's sink current, with a snap device on its first node. The comparator tails rise from below on a diode fed from bias_n, and the start-up kick is halved, so the current after the ramp stays under 0.8 uA as well.
+     - por bench, por.iq_peak_ua (por_current_peak)
+   * - R54
+     - The comments on xmds and on the headroom replica disagree with simulation, and a fast re-ramp from 0.5 V at ss released 45 to 47 us after the return.
+     - minor
+     - The comments state the measured currents and levels. The release delay is judged after every return from a dip or collapse.
+     - por bench, every dip and collapse (por_function_tt, por_function)
+   * - R55
+     - The weak-load fault reran the 90-sample hysteresis row in series and set the length of CI.
+     - moderate
+     - A nominal row on the same figure at tt (bod_hysteresis_nominal, 10 mV or more), at which the fault is aimed.
+     - fault weak_cross_coupled_load in ``signoff run signoff/malsen.toml``, CI time printed by .ci/run
+   * - R56
+     - The old check of POR_N high below 1.5 V fails a shallow dip that asserts in time and asks a deep dip to be answered at once from 1.5 V.
+     - serious
+     - Inside dips and collapses POR_N must be low from 1 us after AVDD falls below 1.2 V, judged with AVDD at 0.7 V or above, and stay low until the delay has run. The old check stays for ramps.
+     - por bench, tests of the measurement with a pulse on the way back and a 1.5 us response
+   * - R57
+     - Shallow dips fixed in volts lose their depth when the falling threshold moves.
+     - serious
+     - The deck measures the falling threshold first and places the dips from it, and the post fails where a dip is more than 2 mV off its depth.
+     - por bench shallow dips, tests of the depth check
+   * - R58
+     - A low-AVDD stage of the reset at 1.25 to 1.3 V driving the latch clear would fire in a 1.3 V sag.
+     - serious
+     - Only the bias block's collapse stage clears the latches. The reset's low-AVDD stage acts on POR_N and its own delay alone.
+     - por bench collapses, top bench sags to 1.3 V (function_tt, function)
+   * - R59
+     - The collapse cases had no slow fall, in which a charge memory can drain with AVDD.
+     - serious
+     - A 1 ms fall to 0.58 V held 20 us on a recovering rail at every corner, which the detector catches where the memory has drained.
+     - por bench slow collapse (por_function_tt, por_function)
+   * - R60
+     - A hysteresis row at 10 mV at every corner could fail a comparator inside its design range when cold, and a peak-current row at 1 uA from the start of the ramp counts charging current and breaks the EN-low limit.
+     - moderate
+     - bod_hysteresis_nominal at tt alone, and por_current_peak at 0.8 uA from the end of the AVDD ramp.
+     - ``signoff run signoff/malsen.toml`` (bod_hysteresis_nominal, por_current_peak)
