@@ -26,10 +26,10 @@ MALSEN is a two-range supply-sense monitor for SKY130, built at transistor level
  VREF --+--> presence   threshold comparator --> and --> release delay --> POR_N
                         (hysteresis tap)          ^
  nanoampere PMOS beta multiplier, headroom        |
- replica at VREF, low-AVDD hold, collapse discharge
+ replica at VREF, low-AVDD stage, reset latch
 ```
 
-The range gates connect a tap of one string to MOS gates only, so the ratio is set by resistor matching and the gates add no ratio error or nonlinearity. The gate that RANGE selects stays closed with EN low, so DIV always holds its tap, and the string stays connected. The comparator senses DIV itself, so the buffer's offset stays out of the trip point. BOD is released only by ready, a latch that is set once a delay has run with the comparator's headroom present (a replica of its tail and input device at VREF) and is cleared only by EN low. Through an AVDD sag BOD holds its last state, and a collapse detector with no bias clears ready and the decision latch whenever AVDD falls below about 0.9 V, so no state survives an AVDD collapse. The power-on reset compares AVDD/4 from a string of its own with VREF, checks that VREF is above 3/16 of AVDD, and runs from a self-started nanoampere reference whatever EN is, for 0.3 uA. The buffer core is drawn (layout/malsen_ota.py, 3951.6 um2). The datasheet (doc/datasheet.rst) gives ports, operation and curves.
+The range gates connect a tap of one string to MOS gates only, so the ratio is set by resistor matching and the gates add no ratio error or nonlinearity. The gate that RANGE selects stays closed with EN low, so DIV always holds its tap, and the string stays connected. The comparator senses DIV itself, so the buffer's offset stays out of the trip point. BOD is released only by ready, a latch that is set once a delay has run with the comparator's headroom present (a replica of its tail and input device at VREF) and is cleared only by EN low. Through an AVDD sag BOD holds its last state, and a collapse stage with no bias clears both latches after any fall of AVDD to 0.6 V or below, fast or slow, so no state survives an AVDD collapse. BOD is qualified by POR_N: after an AVDD event that asserts POR_N, BOD is valid again once POR_N is high. The power-on reset compares AVDD/4 from a string of its own with VREF, checks that VREF is above 3/16 of AVDD, and runs from a self-started nanoampere reference whatever EN is, for 0.3 uA. The buffer core is drawn (layout/malsen_ota.py, 3951.6 um2). The datasheet (doc/datasheet.rst) gives ports, operation and curves.
 
 ## Results
 
