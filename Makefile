@@ -16,14 +16,17 @@ setup:
 run: setup build
 	@for bench in $(BENCHES) model logic flow; do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
+# pytest runs beside the sign-off runs, whose faults stage leaves cores idle, and
+# its log is printed once both have ended
 test: setup build
-	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do \
+	@python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	  echo "== results of $$name"; cat build/signoff/$$name/spec/table.md || exit 1; \
-	done
+	  signoff run $$config || { wait $$tests; cat build/pytest.log; exit 1; }; \
+	  echo "== results of $$name"; cat build/signoff/$$name/spec/table.md || { wait $$tests; exit 1; }; \
+	done; \
+	echo "== pytest"; wait $$tests; status=$$?; cat build/pytest.log; exit $$status
 	@echo "== signoff/pending"; cat signoff/pending
 
 build: rtl layout model

@@ -86,6 +86,9 @@ reset
 tran 10n 100u 0 20n
 wrdata por_ripple.dat $waves
 
+* the dips and collapses take a 50 ns step, because every rule on them is judged
+* over a microsecond or more and ngspice cuts the step at each pwl corner
+
 * dip to 1.3 V on a failing rail, with the 2 us edges of the whole-circuit sags.
 * Faster edges kick DIV through the input wells, a fault of its own, so BOD is
 * judged here and only ready in the sag with 20 ns edges below.
@@ -95,14 +98,14 @@ alterparam tdip=70u
 alterparam dip_fall=2u
 alterparam dip_rise=2u
 reset
-tran 10n 150u 0 20n
+tran 10n 150u 0 50n
 wrdata por_dip.dat $waves
 
 * sag to 1.3 V with 20 ns edges, where only ready is judged
 alterparam dip_fall=20n
 alterparam dip_rise=20n
 reset
-tran 10n 100u 0 20n
+tran 10n 100u 0 50n
 wrdata por_sag.dat $waves
 
 * collapse to 0 V for 20 us while the rail recovers
@@ -113,7 +116,7 @@ alterparam dip_rise=2u
 alterparam dip_low=0
 alterparam tmove=65u
 reset
-tran 10n 145u 0 20n
+tran 10n 145u 0 50n
 wrdata por_collapse.dat $waves
 
 * vref ramping late, from 50 us after avdd; the reset alone is settled at the
@@ -203,36 +206,36 @@ alterparam dip_rise=100n
 alterparam dip_low=$level_100m
 alterparam dip_hold=2u
 reset
-tran 10n 125u 0 20n
+tran 10n 125u 0 50n
 wrdata por_shallow_100m.dat $waves
 
 alterparam dip_low=$level_50m
 alterparam dip_hold=5u
 reset
-tran 10n 128u 0 20n
+tran 10n 128u 0 50n
 wrdata por_shallow_50m.dat $waves
 
 * deep dips on the steady rail, 0.1 us falls with fast and slow returns
 alterparam dip_low=0.75
 alterparam dip_hold=2u
 reset
-tran 10n 125u 0 20n
+tran 10n 125u 0 50n
 wrdata por_deep_750m_fast.dat $waves
 
 alterparam dip_rise=1u
 reset
-tran 10n 126u 0 20n
+tran 10n 126u 0 50n
 wrdata por_deep_750m_slow.dat $waves
 
 alterparam dip_low=0.7
 alterparam dip_hold=5u
 reset
-tran 10n 129u 0 20n
+tran 10n 129u 0 50n
 wrdata por_deep_700m_slow.dat $waves
 
 alterparam dip_rise=100n
 reset
-tran 10n 128u 0 20n
+tran 10n 128u 0 50n
 wrdata por_deep_700m_fast.dat $waves
 
 * collapses below the latch clear while the rail recovers, each with a 2 us return
@@ -243,13 +246,13 @@ alterparam dip_low=0.5
 alterparam dip_hold=5u
 alterparam tmove=60.5u
 reset
-tran 10n 130u 0 20n
+tran 10n 130u 0 50n
 wrdata por_collapse_500m.dat $waves
 
 alterparam dip_low=0.3
 alterparam dip_hold=20u
 reset
-tran 10n 145u 0 20n
+tran 10n 145u 0 50n
 wrdata por_collapse_300m.dat $waves
 
 * the millisecond fall takes a coarse step, and ngspice still cuts it at the

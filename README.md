@@ -61,7 +61,7 @@ Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ng
 | flow violations | 0 | 0 | | | routed decode |
 | flow setup and hold slack, worst of slow and fast Liberty (ns) | 0 min | 3.36, 0.459 | | | routed decode |
 
-`signoff run signoff/malsen_ota.toml` judges the drawn core alone as a unity-gain buffer with 2 pF, fed by the real bias block and divider, after DRC (KLayout deck and Magic's full rules) and LVS: 68.9, 72.0 and 63.8 deg at tt, ss and ff, and it ends in SIGNOFF PASS. `signoff run signoff/malsen.toml` ends in SIGNOFF PASS, and catches its five planted faults: a narrow Miller capacitor in the layout script (phase margin), a weak comparator load (hysteresis), a range-gate PMOS body tied to AVSS (model agreement), a select of the wrong polarity in the decode (logic bench) and the reset's presence comparator with its inputs swapped (reset function at tt). The core's configuration catches a sixth, a missing via on the capacitor's bottom plate, by LVS. signoff/pending, which CI prints, holds the parts of the plan that are later work: the drawn comparator and divider with their configurations, the supply-rejection row, the top bench's sag with 20 ns edges and the model's timing figures. Only a run that ends in SIGNOFF PASS is signed off.
+`signoff run signoff/malsen_ota.toml` judges the drawn core alone as a unity-gain buffer with 2 pF, fed by the real bias block and divider, after DRC (KLayout deck and Magic's full rules) and LVS: 68.9, 72.0 and 63.8 deg at tt, ss and ff, and it ends in SIGNOFF PASS. `signoff run signoff/malsen.toml` ends in SIGNOFF PASS, and catches its five planted faults: a narrow Miller capacitor in the layout script (phase margin), a weak comparator load (hysteresis at tt with nominal devices), a range-gate PMOS body tied to AVSS (model agreement), a select of the wrong polarity in the decode (logic bench) and the reset's presence comparator with its inputs swapped (reset function at tt). The core's configuration catches a sixth, a missing via on the capacitor's bottom plate, by LVS. signoff/pending, which CI prints, holds the parts of the plan that are later work: the drawn comparator and divider with their configurations, the supply-rejection row, the top bench's sag with 20 ns edges and the model's timing figures. Only a run that ends in SIGNOFF PASS is signed off.
 
 ## Commands
 
@@ -69,11 +69,11 @@ Each of these installs the Python packages it imports and builds the decode netl
 
     make run
 
-The tests, which CI runs (pytest on the measurement code, then `signoff run` on each configuration in signoff/, ending with the results tables and signoff/pending):
+The tests, which CI runs (pytest on the measurement code beside `signoff run` on each configuration in signoff/, ending with the results tables, pytest's log and signoff/pending):
 
     make test
 
-Other targets: one per bench (`make loop CORNER=ss`, `make logic`, `make flow`), `make rtl` (the decode's cell netlist), `make layout` (build/layout/malsen_ota.gds) and `make layout-plot`, `make model` (build/model/malsen.osdi), and the records committed under doc/: `make model-linearity` and `make model-ramps` (on the model), `make rz-sweep`, `make mismatch`, `make crossings`, `make avdd-sweep`, `make ota-op`, `make unpowered`, `make pins`, `make area` and `make plots`.
+Other targets: one per bench (`make loop CORNER=ss`, `make logic`, `make flow`), `make rtl` (the decode's cell netlist), `make layout` (build/layout/malsen_ota.gds) and `make layout-plot`, `make model` (build/model/malsen.osdi), and the records committed under doc/: `make model-linearity` and `make model-ramps` (on the model), `make rz-sweep`, `make mismatch`, `make crossings`, `make avdd-sweep`, `make ota-op`, `make unpowered`, `make pins`, `make por-dips` (the shortest AVDD dip that asserts POR_N against its depth), `make area` and `make plots`.
 
 ## Tools
 
