@@ -125,7 +125,7 @@ VOUT follows the ideal division of the VSENSE pin, VSENSE/2 in range 0 and VSENS
      - -6.14 to 6.54
      - ``make mismatch``, schematic
    * - buffer offset, mean -3 sigma to +3 sigma, 30 samples (mV)
-     - -4.54 to 5.83
+     - -4.67 to 5.46
      -
      -
      - ``signoff run signoff/malsen.toml``, extracted core
@@ -175,9 +175,9 @@ Dynamic characteristics
      - 123
      - ``make pins``, schematic
    * - wake from EN rising to a settled VOUT and a valid BOD, worst event (us)
-     - 2.06
+     - 1.80
      - 2.62
-     - 1.57
+     - 1.56
      - ``signoff run signoff/malsen.toml``, startup bench, extracted core
    * - wake from AVDD crossing 1.7 V, ramps of 100 us and 10 ms with EN tied to AVDD (us)
      - 0
@@ -212,14 +212,19 @@ The trips are read at DIV on a fast and a slow ramp and corrected to zero ramp r
      - ff
      - Run
    * - midpoint at DIV, mean -3 sigma to +3 sigma, 30 samples (V)
-     - 0.396 to 0.404
-     - 0.396 to 0.404
-     - 0.396 to 0.404
+     - 0.394 to 0.404
+     - 0.394 to 0.404
+     - 0.395 to 0.404
      - ``signoff run signoff/malsen.toml``, schematic
    * - hysteresis at DIV, least to greatest of 30 samples (mV)
-     - 15.4 to 21.4
-     - 13.3 to 19.7
-     - 16.2 to 21.5
+     - 13.9 to 20.4
+     - 11.9 to 18.7
+     - 14.7 to 20.6
+     - ``signoff run signoff/malsen.toml``, schematic
+   * - hysteresis at DIV, nominal devices (mV)
+     - 18.0
+     -
+     -
      - ``signoff run signoff/malsen.toml``, schematic
    * - rising trip at DIV, mean -3 sigma to +3 sigma, 300 samples (V)
      - 0.4037 to 0.4136
@@ -285,7 +290,7 @@ A source resistance in front of VSENSE raises each trip, as seen at the source, 
 Power-on reset
 --------------
 
-POR_N is low while AVDD is below the rising threshold and for the release delay after it. With VREF at 0.4 V the rising threshold is 1.60 V and the falling threshold 1.55 V. Both follow VREF (4 x VREF and 3.88 x VREF), so a VREF that is present but low lowers them with it. A VREF below 3/16 of AVDD (0.319 V at 1.7 V, 0.356 V at 1.9 V) holds POR_N low at every AVDD, and POR_N rises only after VREF has passed that level and the delay has run. A dip 100 mV below the falling threshold for 2 us, or 50 mV below it for 5 us, asserts POR_N at every corner. Shorter and shallower dips can pass unseen, and the dips curve under Curves gives the shortest dip that asserts POR_N against its depth. Once AVDD falls below 1.2 V, POR_N is low within 1 us (from AVDD of 0.7 V, where it is defined). A dip that asserts POR_N holds it low until the release delay has run after AVDD is back above the rising threshold. 50 mV peak to peak of ripple on a supply of 1.7 V or more does not assert it.
+POR_N is low while AVDD is below the rising threshold and for the release delay after it. With VREF at 0.4 V the rising threshold is 1.60 V and the falling threshold 1.55 V. Both follow VREF (4 x VREF and 3.88 x VREF), so a VREF that is present but low lowers them with it. A VREF below 3/16 of AVDD (0.319 V at 1.7 V, 0.356 V at 1.9 V) holds POR_N low at every AVDD, and POR_N rises only after VREF has passed that level and the delay has run. A dip 100 mV below the falling threshold for 2 us, or 50 mV below it for 5 us, asserts POR_N at every corner. Shorter and shallower dips can pass unseen. The dips record (``make por-dips``, the reset alone, schematic, doc/por_dips.txt and the dips curve under Curves) finds the shortest dip that asserts POR_N at 1.0 to 1.2 us for 100 mV and 2.5 to 3.9 us for 50 mV over tt, ss and ff, growing to 15 to 18 us at 10 mV, and no dip that gave a POR_N pulse shorter than the release delay. Once AVDD falls below 1.2 V, POR_N is low within 1 us (from AVDD of 0.7 V, where it is defined). A dip that asserts POR_N holds it low until the release delay has run after AVDD is back above the rising threshold. 50 mV peak to peak of ripple on a supply of 1.7 V or more does not assert it.
 
 .. list-table::
    :header-rows: 1
@@ -297,34 +302,54 @@ POR_N is low while AVDD is below the rising threshold and for the release delay 
      - ff
      - Run
    * - rising threshold, nominal devices (V)
-     - 1.6005
-     - 1.6000
-     - 1.6010
+     - 1.6006
+     - 1.6001
+     - 1.6016
      - por bench, schematic
    * - rising threshold, mean minus and plus 3 sigma of 30 samples (V)
-     - 1.569 to 1.638
-     - 1.567 to 1.640
-     - 1.570 to 1.637
+     - 1.570 to 1.636
+     - 1.569 to 1.636
+     - 1.572 to 1.636
      - por_trip bench, schematic
    * - falling threshold, mean plus 3 sigma of 30 samples (V)
-     - 1.585
-     - 1.586
-     - 1.583
+     - 1.582
+     - 1.582
+     - 1.582
      - por_trip bench, schematic
    * - hysteresis, least of 30 samples (mV)
-     - 51.5
-     - 51.4
-     - 51.7
+     - 51.6
+     - 51.8
+     - 51.8
      - por_trip bench, schematic
    * - release delay after the rising threshold, 1 us AVDD ramp (us)
-     - 18.0
-     - 20.6
-     - 16.9
+     - 24.8
+     - 31.4
+     - 22.6
+     - por bench, schematic
+   * - release after AVDD is back above the rising threshold, every dip and collapse (us)
+     - 16.9 to 24.9
+     - 15.7 to 24.9
+     - 19.6 to 23.4
+     - por bench, schematic
+   * - POR_N below half of AVDD after AVDD falls through 1.2 V, dips to 0.75 and 0.7 V (us)
+     - 0.14 to 0.17
+     - 0.28 to 0.45
+     - 0.12
+     - por bench, schematic
+   * - POR_N below half of AVDD after AVDD leaves the supply, dips 100 mV for 2 us and 50 mV for 5 us below the falling threshold (us)
+     - 1.16, 3.31
+     - 1.35, 4.05
+     - 1.11, 2.70
      - por bench, schematic
    * - supply current of the reset alone (uA)
-     - 0.318
-     - 0.259
-     - 0.391
+     - 0.348
+     - 0.280
+     - 0.422
+     - por bench, schematic
+   * - current of the reset alone, largest 1 us average from the end of a 1 us AVDD ramp (uA)
+     - 0.602
+     - 0.607
+     - 0.682
      - por bench, schematic
    * - failed checks of the por bench
      - 0
@@ -332,7 +357,7 @@ POR_N is low while AVDD is below the rising threshold and for the release delay 
      - 0
      - por bench, schematic
 
-The figures come from ``signoff run signoff/malsen.toml``. The thresholds are read on AVDD ramps of 0.9 and 0.25 mV/us each way and corrected to zero ramp rate, the rising one where the threshold comparator decides and the falling one where POR_N falls. The por bench ramps AVDD from 0 V over 1 us, 100 us and 10 ms with EN low and with EN tied to AVDD, ripples it by 50 mV peak to peak at 1 MHz on the corner's own supply, and holds VREF at 0 V, at 0.1 V and ramping from 0 to 0.4 V over 100 us from 50 us after AVDD. With EN tied to AVDD it then runs these AVDD events:
+The figures come from ``signoff run signoff/malsen.toml``, and the event figures from the records of its por bench (``signoff sim signoff/malsen.toml por``, extracted core). The thresholds are read on AVDD ramps of 0.9 and 0.25 mV/us each way and corrected to zero ramp rate, the rising one where the threshold comparator decides and the falling one where POR_N falls. The por bench ramps AVDD from 0 V over 1 us, 100 us and 10 ms with EN low and with EN tied to AVDD, ripples it by 50 mV peak to peak at 1 MHz on the corner's own supply, and holds VREF at 0 V, at 0.1 V and ramping from 0 to 0.4 V over 100 us from 50 us after AVDD. With EN tied to AVDD it then runs these AVDD events:
 
 .. list-table::
    :header-rows: 1
@@ -447,9 +472,9 @@ Supply and sequencing
      - 184
      - ``make pins``, schematic, before the reset was added
    * - AVDD current of the power-on reset, whatever EN is (uA)
-     - 0.318
-     - 0.259
-     - 0.391
+     - 0.348
+     - 0.280
+     - 0.422
      - ``signoff run signoff/malsen.toml``, por bench, schematic
    * - VSENSE load, string resistance at 0.8 V (kOhm)
      - 199.7
@@ -475,7 +500,7 @@ An EN-low pulse clears ready and restarts the delay. Every pulse tried, down to 
 
 VREF must still be valid before EN rises. With VREF still at 0.1 V the headroom replica needs 0.3 V less AVDD and reads headroom too early, and the comparator then holds BOD low on a failing rail. This is not gated in the circuit. POR_N itself waits for VREF, so a system that raises EN only after POR_N is high meets this rule.
 
-BOD is qualified by POR_N. After any AVDD event that asserts POR_N, BOD is valid again once POR_N is high. BOD holds its state through an AVDD sag only while EN stays high. Every sag to 1.3 V asserts POR_N, so a system whose POR_N resets the logic that drives EN clears ready in the sag and loses the flag for the sag, the release delay and the wake. POR_N high with EN tied to AVDD means that BOD and VOUT are valid, because the release delay is longer than the wake. On the startup bench's AVDD ramps POR_N rises 35.7, 31.3 and 40.1 us after the wake is complete at tt, ss and ff (startup.por_after_wake_us of ``signoff run signoff/malsen.toml``, extracted core).
+BOD is qualified by POR_N. After any AVDD event that asserts POR_N, BOD is valid again once POR_N is high. BOD holds its state through an AVDD sag only while EN stays high. Every sag to 1.3 V asserts POR_N, so a system whose POR_N resets the logic that drives EN clears ready in the sag and loses the flag for the sag, the release delay and the wake. POR_N high with EN tied to AVDD means that BOD and VOUT are valid, because the release delay is longer than the wake. On the startup bench's AVDD ramps POR_N rises 38.5, 32.6 and 45.3 us after the wake is complete at tt, ss and ff (startup.por_after_wake_us of ``signoff run signoff/malsen.toml``, extracted core).
 
 VSENSE may be present before AVDD. With AVDD held at 0 V the junctions of the range-gate PMOS conduct from the tap into AVDD, as the table above gives for a 2.0 V rail. The monitor itself needs no protection for this case, but a power-on reset on AVDD sees the current.
 
@@ -561,19 +586,19 @@ The model bench extracts the parameters at each corner from block runs through t
      - 85.9
      - top cell on a 100 us AVDD ramp
    * - idd_off, the reset's current (uA)
-     - 0.318
-     - 0.260
-     - 0.391
+     - 0.348
+     - 0.280
+     - 0.422
      - malsen_por
    * - por_rise, por_fall (V)
-     - 1.6004, 1.5481
-     - 1.5999, 1.5475
-     - 1.6010, 1.5486
+     - 1.6005, 1.5480
+     - 1.6000, 1.5475
+     - 1.6011, 1.5484
      - malsen_por
    * - por_delay (us)
-     - 18.1
-     - 20.6
-     - 17.3
+     - 24.8
+     - 31.5
+     - 22.6
      - malsen_por
 
 The trips are those of the comparator with nominal devices, read on the model bench's own ramps, so they differ by a few tenths of a millivolt from the bod bench's mismatch means. pole2 is the second pole of a two-pole fit to the loop gain, which lumps the mirror doublet and the zero of Rz. The comparator's time constant (20 ns) is fixed in the model and not extracted, and so are avdd_clear (0.85 V, inside the 0.6 to 1.1 V window of the collapse detector) and the reset comparator's lag, which on the transistors adds several microseconds to the release on slow ramps.
@@ -599,8 +624,8 @@ The drawn buffer core is 62.6 um by 63.2 um, 3951.6 um2 (malsen_ota.area_um2 fro
      - 13963
      - estimate
    * - malsen_bias
-     - 1525
-     - 4311
+     - 1928
+     - 5449
      - estimate
    * - malsen_comp
      - 399
@@ -611,16 +636,16 @@ The drawn buffer core is 62.6 um by 63.2 um, 3951.6 um2 (malsen_ota.area_um2 fro
      - 10
      - estimate
    * - malsen_por
-     - 4397
-     - 12426
+     - 4071
+     - 11506
      - estimate
    * - malsen_ctrl
      - 22.5
      - 23
      - Liberty cell areas
    * - total
-     - 12686
-     - 35811
+     - 12763
+     - 36030
      - estimate
 
 Views

@@ -61,7 +61,7 @@ A planted reset fault that voided the por run
    With the presence comparator's inputs swapped, POR_N never fell on the trip ramps, the measures of the falling edge failed, and the shallow dips were set with an empty level, an ngspice error that voided the run, so the fault read as no value. The deck now starts both edge times at -1, places the dips from the design's 1.55 V where no edge was found, and the bench lists those two measures in may_fail. The post counts the missing threshold as a failed check, and the faulted run gives 45.
 
 Sign-off run time
-   The first whole sign-off run after the reset's dip and collapse cases took 885 s for its rows and 351 s for its faults, against 20 minutes for all of CI. Its CPU time was 90 brown-out runs (2200 s), the three por runs (1480 s), 90 trip runs (1180 s) and the startup bench at ff (430 s). The startup bench's 10 ms ramps take the same vntol as the por bench's (430 to 95 s at ff, same figures). The trip ramps take a 1 us step in place of 200 ns, which moved the thresholds by 0.2 mV and the hysteresis by 0.25 mV at tt, ss and ff, at a third of the time. The brown-out ramps take 50 ns in place of 20 ns, which moved the midpoint by 0.05 mV and the hysteresis by 0.1 mV, at half the time. A 100 ns step moved the hysteresis by 0.36 mV at ss and was not taken, and a vntol of 10 uV over the whole por deck saved nothing.
+   The first whole sign-off run after the reset's dip and collapse cases took 885 s for its rows and 351 s for its faults, against 20 minutes for all of CI. Its CPU time was 90 brown-out runs (2200 s), the three por runs (1480 s), 90 trip runs (1180 s) and the startup bench at ff (430 s). The startup bench's 10 ms ramps take the same vntol as the por bench's (430 to 95 s at ff, same figures). The trip ramps take a 1 us step in place of 200 ns, which moved the thresholds by 0.2 mV and the hysteresis by 0.25 mV at tt, ss and ff, at a third of the time. The brown-out ramps take 50 ns in place of 20 ns, which moved the midpoint by 0.05 mV and the hysteresis by 0.1 mV, at half the time. A 100 ns step moved the hysteresis by 0.36 mV at ss and was not taken, and a vntol of 10 uV over the whole por deck saved nothing. The por bench's dips and collapses take 50 ns in place of 20 ns, which moved every assertion and release by 0.05 us or less at tt, ss and ff, and pytest runs beside the sign-off runs.
 
 Divider and range gates
 -----------------------

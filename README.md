@@ -29,7 +29,7 @@ MALSEN is a two-range supply-sense monitor for SKY130, built at transistor level
  replica at VREF, low-AVDD stage, reset latch
 ```
 
-The range gates connect a tap of one string to MOS gates only, so the ratio is set by resistor matching and the gates add no ratio error or nonlinearity. The gate that RANGE selects stays closed with EN low, so DIV always holds its tap, and the string stays connected. The comparator senses DIV itself, so the buffer's offset stays out of the trip point. BOD is released only by ready, a latch that is set once a delay has run with the comparator's headroom present (a replica of its tail and input device at VREF) and is cleared only by EN low. Through an AVDD sag BOD holds its last state, and a collapse stage with no bias clears both latches after any fall of AVDD to 0.6 V or below, fast or slow, so no state survives an AVDD collapse. BOD is qualified by POR_N: after an AVDD event that asserts POR_N, BOD is valid again once POR_N is high. The power-on reset compares AVDD/4 from a string of its own with VREF, checks that VREF is above 3/16 of AVDD, and runs from a self-started nanoampere reference whatever EN is, for 0.3 uA. The buffer core is drawn (layout/malsen_ota.py, 3951.6 um2). The datasheet (doc/datasheet.rst) gives ports, operation and curves.
+The range gates connect a tap of one string to MOS gates only, so the ratio is set by resistor matching and the gates add no ratio error or nonlinearity. The gate that RANGE selects stays closed with EN low, so DIV always holds its tap, and the string stays connected. The comparator senses DIV itself, so the buffer's offset stays out of the trip point. BOD is released only by ready, a latch that is set once a delay has run with the comparator's headroom present (a replica of its tail and input device at VREF) and is cleared only by EN low. Through an AVDD sag BOD holds its last state, and a collapse stage with no bias clears both latches after any fall of AVDD to 0.6 V or below, fast or slow, so no state survives an AVDD collapse. BOD is qualified by POR_N: after an AVDD event that asserts POR_N, BOD is valid again once POR_N is high. The power-on reset compares AVDD/4 from a string of its own with VREF, checks that VREF is above 3/16 of AVDD, and runs from a self-started nanoampere reference whatever EN is, for 0.35 uA. The buffer core is drawn (layout/malsen_ota.py, 3951.6 um2). The datasheet (doc/datasheet.rst) gives ports, operation and curves.
 
 ## Results
 
@@ -41,22 +41,24 @@ Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ng
 | linearity, RANGE=1 (mV) | 1 max | 0.0030 | 0.0017 | 0.0110 | extracted OTA core |
 | ratio error, RANGE=0 (%) | +/-0.5 | -0.080 to 0.093 | -0.080 to 0.093 | -0.080 to 0.093 | schematic |
 | ratio error, RANGE=1 (%) | +/-0.5 | -0.139 to 0.157 | -0.139 to 0.156 | -0.139 to 0.157 | schematic |
-| buffer offset (mV) | +/-7.5 at tt | -4.54 to 5.83 | | | extracted OTA core |
+| buffer offset (mV) | +/-7.5 at tt | -4.67 to 5.46 | | | extracted OTA core |
 | phase margin, 2 pF, VOUT 0.25 to 0.6 V (deg) | 55 min | 68.9 | 72.0 | 63.8 | extracted OTA core |
 | settling of 100 mV steps at both ends of both ranges to 1 mV (ns) | 500 max | 166 | 215 | 130 | extracted OTA core |
-| BOD midpoint (V) | 0.388 to 0.412 | 0.395 to 0.405 | 0.395 to 0.405 | 0.395 to 0.404 | schematic |
-| BOD hysteresis, least of 30 samples (mV) | above 0 | 15.0 | 12.9 | 15.8 | schematic |
+| BOD midpoint (V) | 0.388 to 0.412 | 0.394 to 0.404 | 0.394 to 0.404 | 0.395 to 0.404 | schematic |
+| BOD hysteresis, least of 30 samples (mV) | above 0 | 13.9 | 11.9 | 14.7 | schematic |
+| BOD hysteresis, nominal devices (mV) | 10 min at tt | 18.0 | | | schematic |
 | AVDD current, EN high (uA) | 170 max at tt | 59.5 | | | extracted OTA core |
 | output noise, 1 kHz to 1 MHz, estimated from .noise (uVrms) | 100 max (stretch) | 49.6 | 44.6 | 55.1 | extracted OTA core |
 | whole-circuit failed checks | 0 | 0 | 0 | 0 | extracted OTA core |
-| wake from AVDD or EN, 100 us and 10 ms ramps (us) | 20 max | 2.06 | 2.62 | 1.57 | extracted OTA core |
+| wake from AVDD or EN, 100 us and 10 ms ramps (us) | 20 max | 1.80 | 2.62 | 1.56 | extracted OTA core |
 | model VOUT against the transistors, both ranges (mV) | 1.5 max | 0.0072 | 0.0028 | 0.0217 | model against extracted OTA core |
 | power-on reset failed checks | 0 | 0 | 0 | 0 | schematic, extracted OTA core |
-| power-on reset rising threshold, 30 samples (V) | 1.50 to 1.70 | 1.569 to 1.638 | 1.567 to 1.640 | 1.570 to 1.637 | schematic |
-| power-on reset falling threshold, mean plus 3 sigma (V) | 1.63 max | 1.585 | 1.586 | 1.583 | schematic |
-| power-on reset hysteresis, least of 30 samples (mV) | 20 to 150 | 51.5 | 51.4 | 51.7 | schematic |
-| power-on reset release delay, 1 us AVDD ramp (us) | 5 to 50 | 18.0 | 20.6 | 16.9 | schematic |
-| power-on reset supply current (uA) | 0.5 max at tt, 0.6 max | 0.318 | 0.259 | 0.391 | schematic |
+| power-on reset rising threshold, 30 samples (V) | 1.50 to 1.70 | 1.570 to 1.636 | 1.569 to 1.636 | 1.572 to 1.636 | schematic |
+| power-on reset falling threshold, mean plus 3 sigma (V) | 1.63 max | 1.582 | 1.582 | 1.582 | schematic |
+| power-on reset hysteresis, least of 30 samples (mV) | 20 to 150 | 51.6 | 51.8 | 51.8 | schematic |
+| power-on reset release delay, 1 us AVDD ramp (us) | 5 to 50 | 24.8 | 31.4 | 22.6 | schematic |
+| power-on reset supply current (uA) | 0.5 max at tt, 0.6 max | 0.348 | 0.280 | 0.422 | schematic |
+| power-on reset current, largest 1 us average from the end of the AVDD ramp (uA) | 0.8 max | 0.602 | 0.607 | 0.682 | schematic |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | Icarus with the model |
 | flow violations | 0 | 0 | | | routed decode |
 | flow setup and hold slack, worst of slow and fast Liberty (ns) | 0 min | 3.36, 0.459 | | | routed decode |
