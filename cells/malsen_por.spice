@@ -213,7 +213,7 @@ xmqin clr clr_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as
 xmds dsrc bias_t avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdw delay clr dsrc avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdc delay clr avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdelay delay avss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF
+xcdelay delay avss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ 0.19 pF, so a 10 ms ramp at ss and 125 C still releases within 50 us
 
 * done detector
 * Both nmos legs are starved to a copy of m4, so the slow delay node never draws
