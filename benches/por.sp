@@ -152,9 +152,10 @@ alterparam vref_end=0.4
 alterparam vtop={trip_low}
 alterparam trip_on=1
 reset
-* a 1 us step moves the thresholds by 0.2 mV at most against 200 ns, at a third
-* of the run time
-tran 100n 3.76m 0 1u
+* a 500 ns step moves the thresholds by 0.2 mV at most against 200 ns, at half
+* of the run time. At 1 us the threshold comparator's output bounced in one
+* mismatch sample at ss.
+tran 100n 3.76m 0 500n
 wrdata por_trip.dat $waves
 
 * falling threshold of this run, read as the post reads it: where por_n falls

@@ -19,9 +19,10 @@ cpor por_n 0 100f
 set wr_vecnames
 set wr_singlescale
 save v(avdd) v(por_n) v(xpor.above)
-* a 1 us step moves the thresholds by 0.2 mV at most against 200 ns, at a third
-* of the run time
-tran 100n 3.76m 0 1u
+* a 500 ns step moves the thresholds by 0.2 mV at most against 200 ns, at half
+* of the run time. At 1 us the threshold comparator's output bounced in one
+* mismatch sample at ss.
+tran 100n 3.76m 0 500n
 wrdata por_trip.dat v(avdd) v(por_n) v(xpor.above)
 .endc
 .end

@@ -61,7 +61,7 @@ A planted reset fault that voided the por run
    With the presence comparator's inputs swapped, POR_N never fell on the trip ramps, the measures of the falling edge failed, and the shallow dips were set with an empty level, an ngspice error that voided the run, so the fault read as no value. The deck now starts both edge times at -1, places the dips from the design's 1.55 V where no edge was found, and the bench lists those two measures in may_fail. The post counts the missing threshold as a failed check, and the faulted run gives 45.
 
 Sign-off run time
-   The first whole sign-off run after the reset's dip and collapse cases took 885 s for its rows and 351 s for its faults, against 20 minutes for all of CI. Its CPU time was 90 brown-out runs (2200 s), the three por runs (1480 s), 90 trip runs (1180 s) and the startup bench at ff (430 s). The startup bench's 10 ms ramps take the same vntol as the por bench's (430 to 95 s at ff, same figures). The trip ramps take a 1 us step in place of 200 ns, which moved the thresholds by 0.2 mV and the hysteresis by 0.25 mV at tt, ss and ff, at a third of the time. The brown-out ramps take 50 ns in place of 20 ns, which moved the midpoint by 0.05 mV and the hysteresis by 0.1 mV, at half the time. A 100 ns step moved the hysteresis by 0.36 mV at ss and was not taken, and a vntol of 10 uV over the whole por deck saved nothing. The por bench's dips and collapses take 50 ns in place of 20 ns, which moved every assertion and release by 0.05 us or less at tt, ss and ff, and pytest runs beside the sign-off runs.
+   The first whole sign-off run after the reset's dip and collapse cases took 885 s for its rows and 351 s for its faults, against 20 minutes for all of CI. Its CPU time was 90 brown-out runs (2200 s), the three por runs (1480 s), 90 trip runs (1180 s) and the startup bench at ff (430 s). The startup bench's 10 ms ramps take the same vntol as the por bench's (430 to 95 s at ff, same figures). The trip ramps take a 500 ns step in place of 200 ns, which moved the thresholds by 0.2 mV and the hysteresis by 0.15 mV at tt, ss and ff, at half the time. A 1 us step, at a third of the time, passed the nominal runs, but in one of the 30 mismatch samples at ss the threshold comparator's output rose, fell back and rose again within 2 us at the trip, and the post refused the ramp's two crossings. The same sample gave one crossing at 200 and 500 ns. The brown-out ramps take 50 ns in place of 20 ns, which moved the midpoint by 0.05 mV and the hysteresis by 0.1 mV, at half the time. A 100 ns step moved the hysteresis by 0.36 mV at ss and was not taken, and a vntol of 10 uV over the whole por deck saved nothing. The por bench's dips and collapses take 50 ns in place of 20 ns, which moved every assertion and release by 0.05 us or less at tt, ss and ff, and pytest runs beside the sign-off runs.
 
 Divider and range gates
 -----------------------
@@ -290,3 +290,6 @@ Current after the ramp from the start-up kick
 
 A 44 ns POR_N pulse after a short deep dip
    The dips record found POR_N pulses of 30 to 40 ns at ss after dips of 0.18 to 0.35 us, 150 to 200 mV below the falling threshold. The 0.1 us return lifted the hold node through its capacitor, which pulled POR_N and the done node low and drained the delay capacitor from 1.47 to 0.62 V, and done then recovered at once. Every cause of a reset (ok_b, the low-AVDD stage, the hold and the collapse memory) now sets a latch, clr, which empties the delay, resets done and holds POR_N low. It clears only once every cause has gone and the delay is below an lvt threshold, so any assertion of POR_N runs the whole delay. Its inverter is a stack of two lvt PMOS, because a single 0.42/0.5 device leaked 82 nA at ff.
+
+Release at the limit on a slow ramp at ss and 125 C
+   With the tails on their own diode the release delay grew, and at the crossing of ss with 125 C and 1.7 V the startup bench's 10 ms ramps released POR_N 49.8 and 50.2 us after AVDD passed the rising threshold (``make crossings``, then the startup records at that corner), against 50 us. The delay capacitor went from 0.25 to 0.19 pF, which gives 41.8 and 42.3 us there and 22.1, 29.2 and 18.9 us after a 1 us ramp at tt, ss and ff.
