@@ -290,7 +290,7 @@ A source resistance in front of VSENSE raises each trip, as seen at the source, 
 Power-on reset
 --------------
 
-POR_N is low while AVDD is below the rising threshold and for the release delay after it. With VREF at 0.4 V the rising threshold is 1.60 V and the falling threshold 1.55 V. Both follow VREF (4 x VREF and 3.88 x VREF), so a VREF that is present but low lowers them with it. A VREF below 3/16 of AVDD (0.319 V at 1.7 V, 0.356 V at 1.9 V) holds POR_N low at every AVDD, and POR_N rises only after VREF has passed that level and the delay has run. A dip 100 mV below the falling threshold for 2 us, or 50 mV below it for 5 us, asserts POR_N at every corner. Shorter and shallower dips can pass unseen. The dips record (``make por-dips``, the reset alone, schematic, doc/por_dips.txt and the dips curve under Curves) finds the shortest dip that asserts POR_N at 1.0 to 1.2 us for 100 mV and 2.5 to 3.9 us for 50 mV over tt, ss and ff, growing to 15 to 18 us at 10 mV, and no dip that gave a POR_N pulse shorter than the release delay. Once AVDD falls below 1.2 V, POR_N is low within 1 us (from AVDD of 0.7 V, where it is defined). A dip that asserts POR_N holds it low until the release delay has run after AVDD is back above the rising threshold. 50 mV peak to peak of ripple on a supply of 1.7 V or more does not assert it.
+POR_N is low while AVDD is below the rising threshold and for the release delay after it. With VREF at 0.4 V the rising threshold is 1.60 V and the falling threshold 1.55 V. Both follow VREF (4 x VREF and 3.88 x VREF), so a VREF that is present but low lowers them with it. A VREF below 3/16 of AVDD (0.319 V at 1.7 V, 0.356 V at 1.9 V) holds POR_N low at every AVDD, and POR_N rises only after VREF has passed that level and the delay has run. A dip 100 mV below the falling threshold for 2 us, or 50 mV below it for 5 us, asserts POR_N at every corner. Shorter and shallower dips can pass unseen. The dips record (``make por-dips``, the reset alone, schematic, doc/por_dips.txt and the dips curve under Curves) finds the shortest dip that asserts POR_N at 0.95 to 1.2 us for 100 mV and 2.5 to 3.9 us for 50 mV over tt, ss and ff, growing to 15 to 18 us at 10 mV, and no dip that gave a POR_N pulse shorter than the release delay. Once AVDD falls below 1.2 V, POR_N is low within 1 us (from AVDD of 0.7 V, where it is defined). A dip that asserts POR_N holds it low until the release delay has run after AVDD is back above the rising threshold. 50 mV peak to peak of ripple on a supply of 1.7 V or more does not assert it.
 
 .. list-table::
    :header-rows: 1
@@ -302,44 +302,44 @@ POR_N is low while AVDD is below the rising threshold and for the release delay 
      - ff
      - Run
    * - rising threshold, nominal devices (V)
-     - 1.6006
-     - 1.6001
-     - 1.6016
+     - 1.6005
+     - 1.5999
+     - 1.6010
      - por bench, schematic
    * - rising threshold, mean minus and plus 3 sigma of 30 samples (V)
      - 1.570 to 1.636
      - 1.569 to 1.636
-     - 1.572 to 1.636
+     - 1.571 to 1.636
      - por_trip bench, schematic
    * - falling threshold, mean plus 3 sigma of 30 samples (V)
      - 1.582
      - 1.582
-     - 1.582
+     - 1.583
      - por_trip bench, schematic
    * - hysteresis, least of 30 samples (mV)
      - 51.6
-     - 51.8
-     - 51.8
+     - 51.7
+     - 51.7
      - por_trip bench, schematic
    * - release delay after the rising threshold, 1 us AVDD ramp (us)
-     - 24.8
-     - 31.4
-     - 22.6
+     - 22.1
+     - 29.2
+     - 18.9
      - por bench, schematic
    * - release after AVDD is back above the rising threshold, every dip and collapse (us)
-     - 16.9 to 24.9
-     - 15.7 to 24.9
-     - 19.6 to 23.4
+     - 14.1 to 22.1
+     - 13.4 to 22.7
+     - 15.9 to 19.7
      - por bench, schematic
    * - POR_N below half of AVDD after AVDD falls through 1.2 V, dips to 0.75 and 0.7 V (us)
-     - 0.14 to 0.17
+     - 0.14 to 0.15
      - 0.28 to 0.45
      - 0.12
      - por bench, schematic
    * - POR_N below half of AVDD after AVDD leaves the supply, dips 100 mV for 2 us and 50 mV for 5 us below the falling threshold (us)
-     - 1.16, 3.31
+     - 1.18, 3.33
      - 1.35, 4.05
-     - 1.11, 2.70
+     - 1.10, 2.69
      - por bench, schematic
    * - supply current of the reset alone (uA)
      - 0.348
@@ -349,7 +349,7 @@ POR_N is low while AVDD is below the rising threshold and for the release delay 
    * - current of the reset alone, largest 1 us average from the end of a 1 us AVDD ramp (uA)
      - 0.602
      - 0.607
-     - 0.682
+     - 0.681
      - por bench, schematic
    * - failed checks of the por bench
      - 0
@@ -357,7 +357,7 @@ POR_N is low while AVDD is below the rising threshold and for the release delay 
      - 0
      - por bench, schematic
 
-The figures come from ``signoff run signoff/malsen.toml``, and the event figures from the records of its por bench (``signoff sim signoff/malsen.toml por``, extracted core). The thresholds are read on AVDD ramps of 0.9 and 0.25 mV/us each way and corrected to zero ramp rate, the rising one where the threshold comparator decides and the falling one where POR_N falls. The por bench ramps AVDD from 0 V over 1 us, 100 us and 10 ms with EN low and with EN tied to AVDD, ripples it by 50 mV peak to peak at 1 MHz on the corner's own supply, and holds VREF at 0 V, at 0.1 V and ramping from 0 to 0.4 V over 100 us from 50 us after AVDD. With EN tied to AVDD it then runs these AVDD events:
+The figures come from ``signoff run signoff/malsen.toml``, the event figures from the records that its por bench writes, with the extracted core. The thresholds are read on AVDD ramps of 0.9 and 0.25 mV/us each way and corrected to zero ramp rate, the rising one where the threshold comparator decides and the falling one where POR_N falls. The por bench ramps AVDD from 0 V over 1 us, 100 us and 10 ms with EN low and with EN tied to AVDD, ripples it by 50 mV peak to peak at 1 MHz on the corner's own supply, and holds VREF at 0 V, at 0.1 V and ramping from 0 to 0.4 V over 100 us from 50 us after AVDD. With EN tied to AVDD it then runs these AVDD events:
 
 .. list-table::
    :header-rows: 1
@@ -500,7 +500,7 @@ An EN-low pulse clears ready and restarts the delay. Every pulse tried, down to 
 
 VREF must still be valid before EN rises. With VREF still at 0.1 V the headroom replica needs 0.3 V less AVDD and reads headroom too early, and the comparator then holds BOD low on a failing rail. This is not gated in the circuit. POR_N itself waits for VREF, so a system that raises EN only after POR_N is high meets this rule.
 
-BOD is qualified by POR_N. After any AVDD event that asserts POR_N, BOD is valid again once POR_N is high. BOD holds its state through an AVDD sag only while EN stays high. Every sag to 1.3 V asserts POR_N, so a system whose POR_N resets the logic that drives EN clears ready in the sag and loses the flag for the sag, the release delay and the wake. POR_N high with EN tied to AVDD means that BOD and VOUT are valid, because the release delay is longer than the wake. On the startup bench's AVDD ramps POR_N rises 38.5, 32.6 and 45.3 us after the wake is complete at tt, ss and ff (startup.por_after_wake_us of ``signoff run signoff/malsen.toml``, extracted core).
+BOD is qualified by POR_N. After any AVDD event that asserts POR_N, BOD is valid again once POR_N is high. BOD holds its state through an AVDD sag only while EN stays high. Every sag to 1.3 V asserts POR_N, so a system whose POR_N resets the logic that drives EN clears ready in the sag and loses the flag for the sag, the release delay and the wake. POR_N high with EN tied to AVDD means that BOD and VOUT are valid, because the release delay is longer than the wake. On the startup bench's AVDD ramps POR_N rises 35.7, 30.3 and 41.5 us after the wake is complete at tt, ss and ff (startup.por_after_wake_us of ``signoff run signoff/malsen.toml``, extracted core).
 
 VSENSE may be present before AVDD. With AVDD held at 0 V the junctions of the range-gate PMOS conduct from the tap into AVDD, as the table above gives for a 2.0 V rail. The monitor itself needs no protection for this case, but a power-on reset on AVDD sees the current.
 
@@ -596,9 +596,9 @@ The model bench extracts the parameters at each corner from block runs through t
      - 1.6011, 1.5484
      - malsen_por
    * - por_delay (us)
-     - 24.8
-     - 31.5
-     - 22.6
+     - 22.0
+     - 29.1
+     - 18.9
      - malsen_por
 
 The trips are those of the comparator with nominal devices, read on the model bench's own ramps, so they differ by a few tenths of a millivolt from the bod bench's mismatch means. pole2 is the second pole of a two-pole fit to the loop gain, which lumps the mirror doublet and the zero of Rz. The comparator's time constant (20 ns) is fixed in the model and not extracted, and so are avdd_clear (0.85 V, inside the 0.6 to 1.1 V window of the collapse detector) and the reset comparator's lag, which on the transistors adds several microseconds to the release on slow ramps.

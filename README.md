@@ -53,12 +53,12 @@ Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ng
 | wake from AVDD or EN, 100 us and 10 ms ramps (us) | 20 max | 1.80 | 2.62 | 1.56 | extracted OTA core |
 | model VOUT against the transistors, both ranges (mV) | 1.5 max | 0.0072 | 0.0028 | 0.0217 | model against extracted OTA core |
 | power-on reset failed checks | 0 | 0 | 0 | 0 | schematic, extracted OTA core |
-| power-on reset rising threshold, 30 samples (V) | 1.50 to 1.70 | 1.570 to 1.636 | 1.569 to 1.636 | 1.572 to 1.636 | schematic |
-| power-on reset falling threshold, mean plus 3 sigma (V) | 1.63 max | 1.582 | 1.582 | 1.582 | schematic |
-| power-on reset hysteresis, least of 30 samples (mV) | 20 to 150 | 51.6 | 51.8 | 51.8 | schematic |
-| power-on reset release delay, 1 us AVDD ramp (us) | 5 to 50 | 24.8 | 31.4 | 22.6 | schematic |
+| power-on reset rising threshold, 30 samples (V) | 1.50 to 1.70 | 1.570 to 1.636 | 1.569 to 1.636 | 1.571 to 1.636 | schematic |
+| power-on reset falling threshold, mean plus 3 sigma (V) | 1.63 max | 1.582 | 1.582 | 1.583 | schematic |
+| power-on reset hysteresis, least of 30 samples (mV) | 20 to 150 | 51.6 | 51.7 | 51.7 | schematic |
+| power-on reset release delay, 1 us AVDD ramp (us) | 5 to 50 | 22.1 | 29.2 | 18.9 | schematic |
 | power-on reset supply current (uA) | 0.5 max at tt, 0.6 max | 0.348 | 0.280 | 0.422 | schematic |
-| power-on reset current, largest 1 us average from the end of the AVDD ramp (uA) | 0.8 max | 0.602 | 0.607 | 0.682 | schematic |
+| power-on reset current, largest 1 us average from the end of the AVDD ramp (uA) | 0.8 max | 0.602 | 0.607 | 0.681 | schematic |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | Icarus with the model |
 | flow violations | 0 | 0 | | | routed decode |
 | flow setup and hold slack, worst of slow and fast Liberty (ns) | 0 min | 3.36, 0.459 | | | routed decode |
