@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from malsen import checks, post
-from malsen.por import DELAY_MIN_US, trips
-from malsen.waves import MeasurementError, column, crossings, print_figures, read, window
+from malsen.por import DELAY_MIN_US, dip_bottom, trips
+from malsen.waves import MeasurementError, column, crossings, print_figures, read
 
 LONGEST_US = 40.0
 SHORTEST_US = 0.1
@@ -27,17 +27,7 @@ def thresholds(folder):
 
 def dip_shape(t, avdd, vdd):
     """Start, bottom and time held at the bottom of the one dip in a record."""
-    level = vdd - checks.SAG_DROP_V
-    reached = np.nonzero(avdd >= level)[0]
-    if len(reached) == 0:
-        raise MeasurementError(f"AVDD never reaches {level:g} V")
-    spans = checks._intervals(t, (t >= t[reached[0]]) & (avdd < level))
-    if len(spans) != 1:
-        raise MeasurementError(f"{len(spans)} AVDD dips below {level:g} V, expected one")
-    start, stop = spans[0]
-    inside = window(t, start, stop)
-    bottom = float(np.min(avdd[inside]))
-    flat = checks._intervals(t[inside], avdd[inside] <= bottom + 1e-3)
+    start, bottom, flat = dip_bottom("dips", {"t": t, "avdd": avdd}, vdd)
     if len(flat) != 1:
         raise MeasurementError(f"the dip to {bottom:.4f} V has {len(flat)} stretches at its depth")
     return start, bottom, flat[0][1] - flat[0][0]

@@ -286,18 +286,24 @@ def sag_checks(name, w, vdd):
     return []
 
 
-def shallow_depth(name, w, vdd, fall, depth, hold_us):
-    """Fail unless the record's one dip sits depth volts below fall and is held there for
-    hold_us."""
+def dip_bottom(name, w, vdd):
+    """Start and bottom of the record's one dip below the supply, and the stretches within
+    1 mV of that bottom."""
     t = w["t"]
     start, stop = _only_excursion(name, w, vdd - checks.SAG_DROP_V)
     inside = window(t, start, stop)
     bottom = float(np.min(w["avdd"][inside]))
+    return start, bottom, checks._intervals(t[inside], w["avdd"][inside] <= bottom + 1e-3)
+
+
+def shallow_depth(name, w, vdd, fall, depth, hold_us):
+    """Fail unless the record's one dip sits depth volts below fall and is held there for
+    hold_us."""
+    _, bottom, spans = dip_bottom(name, w, vdd)
     read = fall - bottom
     if abs(read - depth) > DEPTH_TOLERANCE_MV * 1e-3:
         raise MeasurementError(f"por_{name}: the dip reaches {bottom:.4f} V, {read * 1e3:.1f} mV below the falling"
                                f" threshold {fall:.4f} V, not {depth * 1e3:g} mV")
-    spans = checks._intervals(t[inside], w["avdd"][inside] <= bottom + 1e-3)
     held = spans[-1][1] - spans[0][0]
     if len(spans) != 1 or abs(held - hold_us * 1e-6) > HOLD_TOLERANCE_US * 1e-6:
         raise MeasurementError(f"por_{name}: the dip is held {held * 1e6:.2f} us at its depth, not {hold_us:g} us")
