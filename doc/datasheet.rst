@@ -200,7 +200,7 @@ The RANGE change is timed from the RANGE edge (2 ns) at its 50 % point, with VSE
 Brown-out detector
 ------------------
 
-The trips are read at DIV on a fast and a slow ramp and corrected to zero ramp rate by the bod bench. The hysteresis counts only where BOD keeps both states with DIV held at the midpoint.
+The bod bench extrapolates each trip linearly to zero ramp rate from two readings at DIV, on ramps of about 8 and 2 mV/us. Slower ramps read less than that straight line gives, so the extrapolation overstates each trip's distance from the midpoint, and with it every hysteresis figure in this section. No bench reads the static trips. The midpoint is not affected. The hysteresis counts only where BOD keeps both states with DIV held at the midpoint.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +507,7 @@ VSENSE may be present before AVDD. With AVDD held at 0 V the junctions of the ra
 Verilog-A model
 ---------------
 
-model/malsen.va is a behavioural view of the top cell for OpenVAF, with the same ports. ``make model`` compiles it into build/model/malsen.osdi, which ngspice loads with ``pre_osdi``, and its instances take the prefix N (``Nmonitor avdd avss vsense vref en range vout bod por_n malsen_model`` with ``.model malsen_model malsen``). The string is its input resistance and two tap ratios behind a Thevenin source, the buffer is its offset and a two-pole response with output limits and a slew-rate limit, and the comparator is a state node with positive feedback whose folds sit on the two trips. ready is a delay node charged while EN is high and AVDD is above the headroom level, followed by a latch that only EN low clears. Below avdd_clear the model reads EN and RANGE as low, clears ready and the decision latch and holds POR_N low, and below avdd_valid it drives no VOUT, so with AVDD at 0 V its outputs sit near 0 V as the transistors' do. It draws idd_on from AVDD with EN high and idd_off, the reset's own current, always. The reset is a state node with hysteresis between por_rise and por_fall, both scaled by VREF over 0.4 V, a presence check at 3/16 of AVDD and a delay node of por_delay. Every default is the tt figure below, so the model runs without a card.
+model/malsen.va is a behavioural view of the top cell for OpenVAF, with the same ports. ``make model`` compiles it into build/model/malsen.osdi, which ngspice loads with ``pre_osdi``, and its instances take the prefix N (``Nmonitor avdd avss vsense vref en range vout bod por_n malsen_model`` with ``.model malsen_model malsen``). The string is its input resistance and two tap ratios behind a Thevenin source, the buffer is its offset and a two-pole response with output limits and a slew-rate limit, and the comparator is a state node with positive feedback whose folds sit on the two trips. ready is a delay node charged while EN is high and AVDD is above the headroom level, followed by a latch that only EN low clears. Below avdd_clear the model reads EN and RANGE as low, clears ready and the decision latch and holds POR_N low, and below avdd_valid it drives no VOUT, so with AVDD at 0 V its outputs sit near 0 V as the transistors' do. It draws idd_on from AVDD with EN high and idd_off, the reset's own current, always. The reset is a state node with hysteresis between por_rise and por_fall, both scaled by VREF over 0.4 V, a presence check at 3/16 of AVDD and a delay node of por_delay. Every default is the tt figure below except por_delay, which defaults to 18.13 us, and idd_off, which defaults to 0.318 uA, so the model runs without a card, but then with a shorter release delay and less current with EN low than the tt figures.
 
 The model bench extracts the parameters at each corner from block runs through the sign-off netlists (``signoff run signoff/malsen.toml``, the buffer as its extracted core, the other blocks from their schematics) and writes them as a card (model.inc) in its run folder.
 
@@ -560,7 +560,7 @@ The model bench extracts the parameters at each corner from block runs through t
      - 2.06, 2.20
      - 5.01, 5.05
      - malsen_ota
-   * - trip_rise, trip_fall at DIV (V)
+   * - trip_rise, trip_fall at DIV (V), extrapolated linearly from ramps of about 8 and 2 mV/us as in the bod bench, so each lies farther from the midpoint than the static trip and the model's comparator has the wider hysteresis
      - 0.4087, 0.3908
      - 0.4077, 0.3917
      - 0.4090, 0.3906

@@ -342,3 +342,8 @@ The circuit that met every row of the specification was reviewed by simulation a
      - moderate
      - bod_hysteresis_nominal at tt alone, and por_current_peak at 0.8 uA from the end of the AVDD ramp.
      - ``signoff run signoff/malsen.toml`` (bod_hysteresis_nominal, por_current_peak)
+   * - R61
+     - A line through the 8 and 2 mV/us readings lands beyond the static trips, as the lag error falls less than proportionally to ramp rate.
+     - minor
+     - The datasheet calls the hysteresis figures overstated.
+     - no bench reads static trips

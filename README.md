@@ -46,7 +46,7 @@ Figures from `signoff run signoff/malsen.toml` on this revision, simulated in ng
 | settling of 100 mV steps at both ends of both ranges to 1 mV (ns) | 500 max | 166 | 215 | 130 | extracted OTA core |
 | BOD midpoint (V) | 0.388 to 0.412 | 0.394 to 0.404 | 0.394 to 0.404 | 0.395 to 0.404 | schematic |
 | BOD hysteresis, least of 30 samples (mV) | above 0 | 13.9 | 11.9 | 14.7 | schematic |
-| BOD hysteresis, nominal devices (mV) | 10 min at tt | 18.0 | | | schematic |
+| BOD hysteresis, nominal devices, an upper estimate (mV) | 10 min at tt | 18.0 | | | schematic |
 | AVDD current, EN high (uA) | 170 max at tt | 59.5 | | | extracted OTA core |
 | output noise, 1 kHz to 1 MHz, estimated from .noise (uVrms) | 100 max (stretch) | 49.6 | 44.6 | 55.1 | extracted OTA core |
 | whole-circuit failed checks | 0 | 0 | 0 | 0 | extracted OTA core |
